@@ -1,0 +1,21 @@
+v {xschem version=3.4.8RC file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+B 4 -80 -40 80 40 {}
+B 5 -102.5 -22.5 -97.5 -17.5 {name=VREFC dir=in}
+L 4 -100 -20 -80 -20 {}
+T {VREFC} -75 -26 0 0 0.2 0.2 {}
+B 5 -102.5 -2.5 -97.5 2.5 {name=VREF dir=out}
+L 4 -100 0 -80 0 {}
+T {VREF} -75 -6 0 0 0.2 0.2 {}
+B 5 -102.5 17.5 -97.5 22.5 {name=VSS dir=inout}
+L 4 -100 20 -80 20 {}
+T {VSS} -75 14 0 0 0.2 0.2 {}
+T {@symname} -60 45 0 0 0.25 0.25 {}
+T {@name} -60 -60 0 0 0.2 0.2 {}

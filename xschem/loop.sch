@@ -1,0 +1,107 @@
+v {xschem version=3.4.8RC file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/iopin.sym} -100 -300 0 0 {name=p1 lab=VDD}
+C {devices/iopin.sym} -100 -270 0 0 {name=p2 lab=VSS}
+C {devices/iopin.sym} -100 -240 0 0 {name=p3 lab=PG}
+C {devices/iopin.sym} -100 -210 0 0 {name=p4 lab=NG}
+C {devices/ipin.sym} -100 -180 0 0 {name=p5 lab=VREFC}
+T {PMOS MIRROR} 200 -200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 0 0 0 {name=MP1 l=20u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 220 30 0 1 {name=l1 sig_type=std_logic lab=NG}
+C {devices/lab_pin.sym} 180 0 0 0 {name=l2 sig_type=std_logic lab=PG}
+C {devices/lab_pin.sym} 220 -30 0 1 {name=l3 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 220 0 0 1 {name=l4 sig_type=std_logic lab=VDD}
+T {unit, L 20u for line rejection} 140 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 460 0 0 0 {name=MP2 l=20u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 480 30 0 1 {name=l5 sig_type=std_logic lab=PG}
+C {devices/lab_pin.sym} 440 0 0 0 {name=l6 sig_type=std_logic lab=PG}
+C {devices/lab_pin.sym} 480 -30 0 1 {name=l7 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 480 0 0 1 {name=l8 sig_type=std_logic lab=VDD}
+T {diode, unit} 400 45 0 0 0.2 0.2 {}
+T {BETA MULTIPLIER PAIR} 200 100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 160 0 0 {name=M1 l=10u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 220 130 0 1 {name=l9 sig_type=std_logic lab=NG}
+C {devices/lab_pin.sym} 180 160 0 0 {name=l10 sig_type=std_logic lab=NG}
+C {devices/lab_pin.sym} 220 190 0 1 {name=l11 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 220 160 0 1 {name=l12 sig_type=std_logic lab=VSS}
+T {K1, weak inversion at IP} 140 205 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 460 160 0 0 {name=M2a l=10u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 480 130 0 1 {name=l13 sig_type=std_logic lab=PG}
+C {devices/lab_pin.sym} 440 160 0 0 {name=l14 sig_type=std_logic lab=NG}
+C {devices/lab_pin.sym} 480 190 0 1 {name=l15 sig_type=std_logic lab=SR}
+C {devices/lab_pin.sym} 480 160 0 1 {name=l16 sig_type=std_logic lab=VSS}
+T {K2 = 8 K1, one of eight} 400 205 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 160 0 0 {name=M2b l=10u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 740 130 0 1 {name=l17 sig_type=std_logic lab=PG}
+C {devices/lab_pin.sym} 700 160 0 0 {name=l18 sig_type=std_logic lab=NG}
+C {devices/lab_pin.sym} 740 190 0 1 {name=l19 sig_type=std_logic lab=SR}
+C {devices/lab_pin.sym} 740 160 0 1 {name=l20 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 980 160 0 0 {name=M2c l=10u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1000 130 0 1 {name=l21 sig_type=std_logic lab=PG}
+C {devices/lab_pin.sym} 960 160 0 0 {name=l22 sig_type=std_logic lab=NG}
+C {devices/lab_pin.sym} 1000 190 0 1 {name=l23 sig_type=std_logic lab=SR}
+C {devices/lab_pin.sym} 1000 160 0 1 {name=l24 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1240 160 0 0 {name=M2d l=10u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1260 130 0 1 {name=l25 sig_type=std_logic lab=PG}
+C {devices/lab_pin.sym} 1220 160 0 0 {name=l26 sig_type=std_logic lab=NG}
+C {devices/lab_pin.sym} 1260 190 0 1 {name=l27 sig_type=std_logic lab=SR}
+C {devices/lab_pin.sym} 1260 160 0 1 {name=l28 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 160 0 0 {name=M2e l=10u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1520 130 0 1 {name=l29 sig_type=std_logic lab=PG}
+C {devices/lab_pin.sym} 1480 160 0 0 {name=l30 sig_type=std_logic lab=NG}
+C {devices/lab_pin.sym} 1520 190 0 1 {name=l31 sig_type=std_logic lab=SR}
+C {devices/lab_pin.sym} 1520 160 0 1 {name=l32 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 320 0 0 {name=M2f l=10u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 220 290 0 1 {name=l33 sig_type=std_logic lab=PG}
+C {devices/lab_pin.sym} 180 320 0 0 {name=l34 sig_type=std_logic lab=NG}
+C {devices/lab_pin.sym} 220 350 0 1 {name=l35 sig_type=std_logic lab=SR}
+C {devices/lab_pin.sym} 220 320 0 1 {name=l36 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 460 320 0 0 {name=M2g l=10u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 480 290 0 1 {name=l37 sig_type=std_logic lab=PG}
+C {devices/lab_pin.sym} 440 320 0 0 {name=l38 sig_type=std_logic lab=NG}
+C {devices/lab_pin.sym} 480 350 0 1 {name=l39 sig_type=std_logic lab=SR}
+C {devices/lab_pin.sym} 480 320 0 1 {name=l40 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 320 0 0 {name=M2h l=10u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 740 290 0 1 {name=l41 sig_type=std_logic lab=PG}
+C {devices/lab_pin.sym} 700 320 0 0 {name=l42 sig_type=std_logic lab=NG}
+C {devices/lab_pin.sym} 740 350 0 1 {name=l43 sig_type=std_logic lab=SR}
+C {devices/lab_pin.sym} 740 320 0 1 {name=l44 sig_type=std_logic lab=VSS}
+T {MR1, TRIODE IN PLACE OF THE RESISTOR} 200 420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 480 0 0 {name=MR1a l=10u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 220 450 0 1 {name=l45 sig_type=std_logic lab=SR}
+C {devices/lab_pin.sym} 180 480 0 0 {name=l46 sig_type=std_logic lab=VREFC}
+C {devices/lab_pin.sym} 220 510 0 1 {name=l47 sig_type=std_logic lab=R1}
+C {devices/lab_pin.sym} 220 480 0 1 {name=l48 sig_type=std_logic lab=VSS}
+T {five in series, W/L 1/100 sets IP} 140 525 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 460 480 0 0 {name=MR1b l=10u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 480 450 0 1 {name=l49 sig_type=std_logic lab=R1}
+C {devices/lab_pin.sym} 440 480 0 0 {name=l50 sig_type=std_logic lab=VREFC}
+C {devices/lab_pin.sym} 480 510 0 1 {name=l51 sig_type=std_logic lab=R2}
+C {devices/lab_pin.sym} 480 480 0 1 {name=l52 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 480 0 0 {name=MR1c l=10u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 740 450 0 1 {name=l53 sig_type=std_logic lab=R2}
+C {devices/lab_pin.sym} 700 480 0 0 {name=l54 sig_type=std_logic lab=VREFC}
+C {devices/lab_pin.sym} 740 510 0 1 {name=l55 sig_type=std_logic lab=R3}
+C {devices/lab_pin.sym} 740 480 0 1 {name=l56 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 980 480 0 0 {name=MR1d l=10u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1000 450 0 1 {name=l57 sig_type=std_logic lab=R3}
+C {devices/lab_pin.sym} 960 480 0 0 {name=l58 sig_type=std_logic lab=VREFC}
+C {devices/lab_pin.sym} 1000 510 0 1 {name=l59 sig_type=std_logic lab=R4}
+C {devices/lab_pin.sym} 1000 480 0 1 {name=l60 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1240 480 0 0 {name=MR1e l=10u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1260 450 0 1 {name=l61 sig_type=std_logic lab=R4}
+C {devices/lab_pin.sym} 1220 480 0 0 {name=l62 sig_type=std_logic lab=VREFC}
+C {devices/lab_pin.sym} 1260 510 0 1 {name=l63 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1260 480 0 1 {name=l64 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 200 640 0 0 {name=CW1 m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 200 610 0 1 {name=l65 sig_type=std_logic lab=PG}
+C {devices/lab_pin.sym} 200 670 0 1 {name=l66 sig_type=std_logic lab=VSS}
+T {estimated wire load} 140 685 0 0 0.2 0.2 {}
+C {devices/capa.sym} 460 640 0 0 {name=CW2 m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 460 610 0 1 {name=l67 sig_type=std_logic lab=NG}
+C {devices/lab_pin.sym} 460 670 0 1 {name=l68 sig_type=std_logic lab=VSS}
+T {estimated wire load} 400 685 0 0 0.2 0.2 {}
