@@ -3,10 +3,11 @@
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
+CTRL_VVP := build/ctrl/wavzero_ctrl.vvp
 
-.PHONY: all netlists clean
+.PHONY: all setup netlists ctrl logic test pytest signoff demo clean
 
-all: netlists
+all: netlists ctrl
 
 netlists: $(NETLISTS)
 
@@ -18,6 +19,35 @@ build/xschem/%.spice: xschem/%.sch
 	  --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o build/xschem $<
 	@test -s $@ || { echo "no netlist for $<"; exit 1; }
+
+# Python packages of the scripts and tests
+setup:
+	python3 -m pip install -q numpy scipy pytest
+
+# Controller image for ngspice's d_cosim (Icarus) in the top bench
+ctrl: $(CTRL_VVP)
+
+$(CTRL_VVP): rtl/wavzero_ctrl.sv
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -s wavzero_ctrl -o $@ $<
+
+logic:
+	python3 scripts/logic_bench.py
+
+# README test command: unit tests, then the whole sign-off run
+test: setup all pytest signoff
+
+pytest: setup
+	python3 -m pytest -q tests
+
+signoff: all
+	signoff run signoff/wavzero.toml
+
+# The whole circuit at the typical corner
+demo: setup all
+	signoff sim signoff/wavzero.toml top --corner tt
+	signoff sim signoff/wavzero.toml iq --corner tt
+	signoff sim signoff/wavzero.toml testbus --corner tt --at vdd=3.0
 
 clean:
 	rm -rf build

@@ -177,9 +177,23 @@ def core_deck(header, netlist, core_path):
 xcore vdd 0 vref vrefc pg wavzero_core
 vdd vdd 0 {{vdd}}
 cref vref 0 {VREF_LOAD}
-.save v(vref)
+* start the operating point near the conducting, released state
+.nodeset v(xcore.arm)=0 v(vref)=0.85 v(vrefc)=0.85 v(pg)={{vdd-0.75}} v(xcore.ng)=0.6
++ v(xcore.xstack.a)=0.62 v(xcore.xstack.b)=0.75 v(xcore.xstack.s1)=0.12 v(xcore.xstack.s2)=0.22
++ v(xcore.xloop.sr)=0.065 v(xcore.xpre.tmr)={{vdd}} v(xcore.xpre.en)=0 v(xcore.xpre.enb)={{vdd}}
+.save v(vref) v(xcore.arm) v(xcore.xpre.en)
 .control
 op
+let arm = v(xcore.arm)
+let en = v(xcore.xpre.en)
+if arm > 0.1
+  echo "vth0: start-up kick still on in the core's operating point"
+  quit 1
+end
+if en > 0.1
+  echo "vth0: precharge follower still on in the core's operating point"
+  quit 1
+end
 let vref_out = v(vref)
 echo "vref_v = $&vref_out"
 .endc

@@ -6,12 +6,17 @@
 xcore VDD VSS VREF VREFC PG wavzero_core
 
 * LEVEL SHIFTERS
-xls_buf VDD VSS VDDD EN_BUF en_buf en_buf_b lshift
-xls_selv VDD VSS VDDD SEL_V sel_v sel_v_b lshift
-xls_imir VDD VSS VDDD EN_IMIR en_imir en_imir_b lshift
-xls_seli VDD VSS VDDD SEL_I sel_i sel_i_b lshift
+* SPICE names are not case sensitive, so the VDD-domain copies carry an _h suffix
+xls_buf VDD VSS VDDD PG EN_BUF en_buf_h en_buf_hb lshift
+xls_selv VDD VSS VDDD PG SEL_V sel_v_h sel_v_hb lshift
+xls_imir VDD VSS VDDD PG EN_IMIR en_imir_h en_imir_hb lshift
+xls_seli VDD VSS VDDD PG SEL_I sel_i_h sel_i_hb lshift
 
 * TEST PATH
-xbuf VDD VSS PG VREF buf en_buf en_buf_b tbuf
-xmux VDD VSS PG buf TEST sel_v sel_v_b en_imir en_imir_b sel_i sel_i_b tmux
+xbuf VDD VSS PG VREF buf en_buf_h en_buf_hb tbuf
+xmux VDD VSS PG buf TEST sel_v_h sel_v_hb en_imir_h en_imir_hb sel_i_h sel_i_hb tmux
+
+* estimated wire loads between the blocks
+cw_pg PG VSS 30f
+cw_buf buf VSS 20f
 .ends wavzero

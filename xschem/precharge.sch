@@ -134,45 +134,46 @@ C {devices/lab_pin.sym} 480 670 0 1 {name=l87 sig_type=std_logic lab=D1}
 C {devices/lab_pin.sym} 440 640 0 0 {name=l88 sig_type=std_logic lab=EN}
 C {devices/lab_pin.sym} 480 610 0 1 {name=l89 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 480 640 0 1 {name=l90 sig_type=std_logic lab=VDD}
-T {off: no floating nodes} 400 685 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 720 640 0 0 {name=MOFF2 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 740 610 0 1 {name=l91 sig_type=std_logic lab=TAIL}
-C {devices/lab_pin.sym} 700 640 0 0 {name=l92 sig_type=std_logic lab=ENB}
-C {devices/lab_pin.sym} 740 670 0 1 {name=l93 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 740 640 0 1 {name=l94 sig_type=std_logic lab=VSS}
+T {off: D1 and FOUT to the rails} 400 685 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 720 640 0 0 {name=MOFF2 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 740 670 0 1 {name=l91 sig_type=std_logic lab=TAIL}
+C {devices/lab_pin.sym} 700 640 0 0 {name=l92 sig_type=std_logic lab=EN}
+C {devices/lab_pin.sym} 740 610 0 1 {name=l93 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 740 640 0 1 {name=l94 sig_type=std_logic lab=VDD}
+T {TAIL up, not down: MIN1 would conduct} 660 685 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 980 640 0 0 {name=MOFF3 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1000 610 0 1 {name=l95 sig_type=std_logic lab=FOUT}
 C {devices/lab_pin.sym} 960 640 0 0 {name=l96 sig_type=std_logic lab=ENB}
 C {devices/lab_pin.sym} 1000 670 0 1 {name=l97 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1000 640 0 1 {name=l98 sig_type=std_logic lab=VSS}
 T {T-SWITCH, MIDDLE HELD AT VREFC WHEN OPEN} 200 740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 800 0 0 {name=MS1N l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 800 0 0 {name=MS1N l=0.5u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 770 0 1 {name=l99 sig_type=std_logic lab=MID}
 C {devices/lab_pin.sym} 180 800 0 0 {name=l100 sig_type=std_logic lab=EN}
 C {devices/lab_pin.sym} 220 830 0 1 {name=l101 sig_type=std_logic lab=FOUT}
 C {devices/lab_pin.sym} 220 800 0 1 {name=l102 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 460 800 0 0 {name=MS1P l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 460 800 0 0 {name=MS1P l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 480 830 0 1 {name=l103 sig_type=std_logic lab=MID}
 C {devices/lab_pin.sym} 440 800 0 0 {name=l104 sig_type=std_logic lab=ENB}
 C {devices/lab_pin.sym} 480 770 0 1 {name=l105 sig_type=std_logic lab=FOUT}
 C {devices/lab_pin.sym} 480 800 0 1 {name=l106 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 720 800 0 0 {name=MS2N l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 800 0 0 {name=MS2N l=0.5u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 740 770 0 1 {name=l107 sig_type=std_logic lab=VREF}
 C {devices/lab_pin.sym} 700 800 0 0 {name=l108 sig_type=std_logic lab=EN}
 C {devices/lab_pin.sym} 740 830 0 1 {name=l109 sig_type=std_logic lab=MID}
 C {devices/lab_pin.sym} 740 800 0 1 {name=l110 sig_type=std_logic lab=VSS}
-T {near zero VDS when open} 660 845 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 980 800 0 0 {name=MS2P l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {near zero VDS when open, wide for 1.8 V} 660 845 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 980 800 0 0 {name=MS2P l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1000 830 0 1 {name=l111 sig_type=std_logic lab=VREF}
 C {devices/lab_pin.sym} 960 800 0 0 {name=l112 sig_type=std_logic lab=ENB}
 C {devices/lab_pin.sym} 1000 770 0 1 {name=l113 sig_type=std_logic lab=MID}
 C {devices/lab_pin.sym} 1000 800 0 1 {name=l114 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1240 800 0 0 {name=MS3N l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1240 800 0 0 {name=MS3N l=0.5u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1260 770 0 1 {name=l115 sig_type=std_logic lab=VREFC}
 C {devices/lab_pin.sym} 1220 800 0 0 {name=l116 sig_type=std_logic lab=ENB}
 C {devices/lab_pin.sym} 1260 830 0 1 {name=l117 sig_type=std_logic lab=MID}
 C {devices/lab_pin.sym} 1260 800 0 1 {name=l118 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 800 0 0 {name=MS3P l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 800 0 0 {name=MS3P l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1520 830 0 1 {name=l119 sig_type=std_logic lab=VREFC}
 C {devices/lab_pin.sym} 1480 800 0 0 {name=l120 sig_type=std_logic lab=EN}
 C {devices/lab_pin.sym} 1520 770 0 1 {name=l121 sig_type=std_logic lab=MID}
