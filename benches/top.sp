@@ -1,0 +1,162 @@
+Wavzero top level with the test-mode controller in d_cosim: late VDDD, power-up, both test modes and back
+
+.include $ROOT/spice/wavzero.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/diodes.lib
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_io/spice/sg13g2_io.spi
+
+* SUPPLIES
+* VDDD comes 300 us after VDD, with RST_N high and no clock, before the controller has ever been reset.
+vdd vdd 0 pwl(0 0 10u {vdd})
+viddq vdd vdd_dut 0
+vddd vddd 0 pwl(0 0 300u 0 310u {vddd})
+
+* CIRCUIT
+xdut vdd_dut 0 vddd vref test en_buf sel_v en_imir sel_i wavzero
+cvref vref 0 2p
+
+* TEST PAD AND TESTER
+* The pad's resistors take their substrate from the global sub!.
+.global sub!
+vsub sub! 0 0
+* The tester forces TEST to 1.0 V from the change to TM = 10 onwards. Its relay is a conductance
+* that ramps over 1 us, because an ideal switch that closes onto the pad stops the transient.
+xpad 0 vddd 0 vdd pad test sg13g2_IOPadAnalog
+cpad pad 0 100p
+vrelay relay 0 pwl(0 0 1620u 0 1621u 1)
+brelay pad force i = (v(pad) - v(force)) * v(relay) * 1
+rforce force forcing 1k
+vforce forcing 0 1.0
+
+* LOOP CURRENT PROBE
+* PG is a port of wavzero_core, so its flattened name is that of the wavzero level.
+xprobe probe xdut.pg vdd vdd sg13_hv_pmos w=2u l=20u ng=1 m=1
+vprobe probe probe_bias 0
+vprobe_bias probe_bias 0 pwl(0 0 10u 1.0)
+
+* TESTER CLOCK
+* A 50 MHz digital oscillator, gated by the tester's analog clock enable into three bursts of
+* 5700 cycles, each enough for one mode change. Analog clock edges cost about 20 time points a
+* cycle, while the digital clock adds none, so the waits are still counted in clock cycles.
+.model tester_osc d_osc(cntl_array=[-1 1] freq_array=[50e6 50e6] duty_cycle=0.5 init_phase=0
++ rise_delay=1n fall_delay=1n)
+vosc_ctl osc_ctl 0 0
+aosc osc_ctl clk_free tester_osc
+vclk_en clk_en_src 0 pwl(0 0 1105.015u 0 1105.017u {vddd} 1219.015u {vddd} 1219.017u 0
++ 1619.015u 0 1619.017u {vddd} 1733.015u {vddd} 1733.017u 0
++ 1799.015u 0 1799.017u {vddd} 1913.015u {vddd} 1913.017u 0)
+rclk_en clk_en_src clk_en 50
+cclk_en clk_en 0 1p
+.model clock_gate d_and(rise_delay=0.5n fall_delay=0.5n)
+aclk_gate [clk_free clk_en_d] clk_d clock_gate
+
+* RESET AND MODE PINS
+* RST_N follows VDDD, is asserted at 1100 us and released against the clock.
+vrst rst_src 0 pwl(0 0 300u 0 310u {vddd} 1100u {vddd} 1100.002u 0 1105.3u 0 1105.302u {vddd})
+rrst rst_src rst_n 50
+crst rst_n 0 1p
+vtm1 tm1_src 0 pwl(0 0 1620u 0 1620.002u {vddd} 1800u {vddd} 1800.002u 0)
+vtm0 tm0_src 0 pwl(0 0 1106u 0 1106.002u {vddd} 1620u {vddd} 1620.002u 0)
+rtm1 tm1_src tm1 50
+rtm0 tm0_src tm0 50
+ctm1 tm1 0 1p
+ctm0 tm0 0 1p
+
+* CONTROLLER
+* One threshold without an unknown band: a 0-x-1 input edge is two rising edges in Verilog.
+.model ctrl_in adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=0.2n fall_delay=0.2n
+actrl_in [clk_en rst_n tm1 tm0] [clk_en_d rst_n_d tm1_d tm0_d] ctrl_in
+.model ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/ctrl/wavzero_ctrl.vvp"] delay=1.5n
+actrl [clk_d rst_n_d tm1_d tm0_d] [en_buf_d sel_v_d en_imir_d sel_i_d] ctrl
+.model ctrl_out dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise=5n t_fall=5n
+actrl_out [en_buf_d sel_v_d en_imir_d sel_i_d] [en_buf_u sel_v_u en_imir_u sel_i_u] ctrl_out
+
+* Output drivers on VDDD with the source resistance of a small standard cell. Edges of 1 ns
+* that start inside a long analog step stop the transient (timestep too small), so they take 5 ns.
+ben_buf en_buf_drv 0 v = v(vddd) * v(en_buf_u)
+bsel_v sel_v_drv 0 v = v(vddd) * v(sel_v_u)
+ben_imir en_imir_drv 0 v = v(vddd) * v(en_imir_u)
+bsel_i sel_i_drv 0 v = v(vddd) * v(sel_i_u)
+ren_buf en_buf_drv en_buf 2k
+rsel_v sel_v_drv sel_v 2k
+ren_imir en_imir_drv en_imir 2k
+rsel_i sel_i_drv sel_i 2k
+cen_buf en_buf 0 5f
+csel_v sel_v 0 5f
+cen_imir en_imir 0 5f
+csel_i sel_i 0 5f
+
+.control
+set num_threads=1
+save vdd vref test viddq#branch vforce#branch vprobe#branch
+* d_cosim runs Icarus over each accepted step and cuts the step at an output it finds inside.
+* When the cut step fails again, ngspice returns behind Icarus (time reversal), so steps stay short.
+tran 1u 2000u 0 0.2u
+
+* A failed measure keeps the value it had, so each starts from a mark that is tested.
+let mark = -1e30
+let idd_late = mark
+let vdd_end = mark
+let test_avg = mark
+let vref_buffered = mark
+let itest_copy = mark
+let itest_normal = mark
+let ip = mark
+let vref_end = mark
+
+meas tran idd_late avg i(viddq) from=1000u to=1090u
+meas tran vdd_end avg v(vdd) from=1900u to=2000u
+meas tran test_avg avg v(test) from=1590u to=1610u
+meas tran vref_buffered avg v(vref) from=1590u to=1610u
+meas tran itest_copy avg i(vforce) from=1780u to=1795u
+meas tran itest_normal avg i(vforce) from=1880u to=1895u
+meas tran ip avg i(vprobe) from=1780u to=1795u
+meas tran vref_end avg v(vref) from=1980u to=2000u
+
+let failed = 0
+if idd_late = mark
+  let failed = 1
+end
+if vdd_end = mark
+  let failed = 1
+end
+if test_avg = mark
+  let failed = 1
+end
+if vref_buffered = mark
+  let failed = 1
+end
+if itest_copy = mark
+  let failed = 1
+end
+if itest_normal = mark
+  let failed = 1
+end
+if ip = mark
+  let failed = 1
+end
+if vref_end = mark
+  let failed = 1
+end
+if failed = 1
+  echo "top: a measure failed"
+  quit 1
+end
+if ip < 1n
+  echo "top: the loop current probe reads under 1 nA"
+  quit 1
+end
+
+let idd_vddd_late_na = idd_late * 1e9
+let test_minus_vref_mv = (test_avg - vref_buffered) * 1e3
+let copy_ratio = (itest_copy - itest_normal) / ip
+let vref_v = vref_end
+
+echo "vref_v = $&vref_v"
+if vdd_end >= 2.5
+  echo "test_minus_vref_mv = $&test_minus_vref_mv"
+end
+echo "copy_ratio = $&copy_ratio"
+echo "idd_vddd_late_na = $&idd_vddd_late_na"
+.endc
+
+.end

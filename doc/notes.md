@@ -18,6 +18,20 @@ Each entry is a failure met while designing, with its cause and fix. Figures nam
 - **Temperature sweep jumped states.** `.dc temp` landed on a non-converged point at a few temperatures,
   where ngspice silently fell back to a transient operating point. Cause: the disabled precharge follower
   left D1, FOUT and the tail floating. Fix: MOFF1 to MOFF3 tie them to the rails when the follower is off.
+- **3.2 uA in normal mode.** The first MOFF2 pulled the follower's tail to VSS while MOFF1 held D1 at VDD,
+  so MIN1, with VREFC on its gate, conducted 3 uA from VDD (iq bench, tt). Fix: MOFF2 is a pMOS that pulls
+  the tail up to VDD, which turns both input devices off. idd_na is now 138 nA at tt.
+- **Operating points still failed at some corners.** With the rails tied, `.dc` and `.op` still fell back to
+  a transient operating point at slow (line, noise, startup) or fast (tc), which our own checks caught: the
+  benches fail when ARM or the follower's EN is not low in the operating point. A global rshunt fixed one
+  corner and broke another. Fix: every bench that starts with an operating point gives `.nodeset` values of
+  the conducting, released state on twelve nodes of the core.
+- **Level-shifter outputs shorted to their inputs.** The first wavzero.spice named the VDD-domain
+  enable en_buf next to the port EN_BUF. SPICE names are case-insensitive, so each shifter's output was
+  wired to its own input. Fix: the VDD-domain nets carry an _h suffix.
+- **Pad substrate floating.** The kit's analog pad puts its rppd bodies on a node sub! that is local to each
+  subcircuit unless declared global, and the operating point drifted. Fix: every bench with the pad
+  declares `.global sub!` and ties it to VSS.
 - **Line sensitivity 3050 ppm/V.** M3 and M5 had their drains on VDD, so their drain-induced barrier
   lowering moved VREF by 1.8 mV over the supply range. Fix: nMOS cascodes MC3 (gate on B) and MC5 (gate
   on VREFC), which took the line figure to 1934 ppm/V at tt (line bench). A self-cascode of every pMOS
@@ -31,6 +45,15 @@ Each entry is a failure met while designing, with its cause and fix. Figures nam
   its operating point found the zero state (VREF about 2 mV) while the transient started correctly. The
   check on the transient's end against the operating point caught it. Cause: at 0 C the leakage pull-up
   MLEAK is weaker than the solver's gmin. Fix: the `.nodeset` of ARM in the bench.
+- **Top transient stops at the gate closing.** At tt and fast the top bench stops with "timestep too small"
+  at 1216 us, where SEL_V closes the gate between the test buffer and the discharged 100 pF pad. At slow it
+  completes (VREF 0.851 V, copy ratio 9.75). Not fixed yet, and the rows stay in signoff/pending.
 - **pMOS length beyond the model range.** The pMOS units are 20 um long, while the kit states model
   validity up to 10 um. A series pair of 10 um devices gave the same line figure within 4% in a scratch
   run. The units stay at 20 um for now.
+
+## Run time
+
+The whole `signoff run signoff/wavzero.toml` took 18 min 54 s of wall time on 8 cores (37 min of CPU),
+and its longest bench was top at fast, which ran into its time limit. With that limit now at 8 minutes,
+CI_RUN_TIME.
