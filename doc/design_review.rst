@@ -53,7 +53,7 @@ serious it is, what was changed, and the run that covers it. Figures quoted here
      - Every controller output is gated by the raw decode of TM, and RST_N is held low through every
        VDDD ramp.
      - Logic reset test from unknown flops; the top bench's case with VDDD ramped after VDD prints
-       idd_vddd_late_na.
+       idd_vddd_late_na (project row late_vddd_current, measured at slow only so far).
    * - R7
      - The precharge follower's stability was not shown.
      - serious
@@ -103,7 +103,8 @@ serious it is, what was changed, and the run that covers it. Figures quoted here
      - serious
      - The top bench holds TEST at 1.0 V and divides I(TEST) at TM = 10 minus TM = 00 by the loop
        current.
-     - Project row copy_ratio (9 to 11) at every corner.
+     - Project row copy_ratio (9 to 11) at every corner, measured at slow only so far because the top
+       transient stops at tt and fast. The testbus bench also prints the copy in nA at DC.
    * - S3
      - A reference that settles in a wrong state reports a short start-up time.
      - serious

@@ -6,11 +6,11 @@ row for each point. The rows of one temperature form one sweep of VGS at a
 fixed small VDS, in either direction.
 
 VTH at each temperature is the maximum-transconductance linear extrapolation
-at low VDS, VTH = VGS(gm max) - ID/gm max - VDS/2. The reference's output
-follows ID = K I0 exp((VGS - VTH)/(eta VT)) with I0 proportional to mobility
-and VT squared, and the VTH of that law is the strong-inversion threshold
-that this extrapolation measures. A constant-current criterion would instead
-fold eta VT ln(I/(K I0)) into VTH and tilt its slope. VTH(T) = VTH0 - kappa T
+at low VDS, VTH = VGS(gm max) - ID/gm max - VDS/2, the usual strong-inversion
+threshold. A constant-current criterion would instead fold eta VT ln(I/(K I0))
+into VTH and tilt its slope. The reference's law ID = K I0 exp((VGS - VTH)/(eta VT))
+defines its VTH through I0, which this extrapolation does not measure, so the two
+can differ by a near-constant offset. VTH(T) = VTH0 - kappa T
 is then fitted by least squares over absolute temperature.
 """
 

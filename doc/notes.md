@@ -54,6 +54,8 @@ Each entry is a failure met while designing, with its cause and fix. Figures nam
 
 ## Run time
 
-The whole `signoff run signoff/wavzero.toml` took 18 min 54 s of wall time on 8 cores (37 min of CPU),
-and its longest bench was top at fast, which ran into its time limit. With that limit now at 8 minutes,
-CI_RUN_TIME.
+On a clean clone with an empty HOME, `.ci/run` took 3 min 29 s of wall time on 8 cores (19 min of CPU),
+of which the spec check of `signoff run signoff/wavzero.toml` took 202 s. Its longest single run was the
+top bench at slow, about 54 s (the time from each run's deck to its log). An earlier whole run on the
+work tree took 18 min 54 s, because the top bench at fast then ran into its 15-minute limit instead of
+stopping early. The limit is now 8 minutes.
