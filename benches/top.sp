@@ -112,7 +112,12 @@ meas tran itest_normal avg i(vforce) from=1880u to=1895u
 meas tran ip avg i(vprobe) from=1780u to=1795u
 meas tran vref_end avg v(vref) from=1980u to=2000u
 
+* An aborted transient leaves measures over a short record that read 0, so its end is checked.
 let failed = 0
+let t_end = time[length(time) - 1]
+if t_end < 1.999e-3
+  let failed = 1
+end
 if idd_late = mark
   let failed = 1
 end

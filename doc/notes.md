@@ -47,7 +47,15 @@ Each entry is a failure met while designing, with its cause and fix. Figures nam
   MLEAK is weaker than the solver's gmin. Fix: the `.nodeset` of ARM in the bench.
 - **Top transient stops at the gate closing.** At tt and fast the top bench stops with "timestep too small"
   at 1216 us, where SEL_V closes the gate between the test buffer and the discharged 100 pF pad. At slow it
-  completes (VREF 0.851 V, copy ratio 9.75). Not fixed yet, and the rows stay in signoff/pending.
+  completes (VREF 0.851 V, copy ratio 9.75). Scratch runs narrowed it down: the stop also happens with
+  PWL sources in place of the controller, and goes away with the pad removed, with only the pad's secondary
+  protection diode removed, or with a stand-in test buffer. Removing tt, bv or rs from a copy of that diode
+  model also lets it pass, while reltol, trap, tmax, gmin, vntol, abstol, rshunt, trtol and chgtol did not
+  help. At fast the same event shows up as a time-reversal error in the Icarus shim. Not fixed yet, and the
+  rows stay in signoff/pending.
+- **Test-buffer output off target with the gate open.** 100 us after EN_BUF, with SEL_V still open, the
+  buffer output sat at 1.26 V against a VREF of 0.886 V (internal node d2 at 19 mV, top bench scratch run
+  at tt). Closing the gate then pulls TEST hard and VREF dips about 7 mV. Not fixed yet; listed.
 - **pMOS length beyond the model range.** The pMOS units are 20 um long, while the kit states model
   validity up to 10 um. A series pair of 10 um devices gave the same line figure within 4% in a scratch
   run. The units stay at 20 um for now.
