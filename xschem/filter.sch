@@ -7,11 +7,11 @@ E {}
 C {devices/ipin.sym} -100 -300 0 0 {name=p1 lab=VREFC}
 C {devices/opin.sym} -100 -270 0 0 {name=p2 lab=VREF}
 C {devices/iopin.sym} -100 -240 0 0 {name=p3 lab=VSS}
-T {RHIGH, 12.4 MOHM AT TYPICAL} 200 -200 0 0 0.2 0.2 {}
+T {RHIGH, 12.3 MOHM AT TYPICAL} 200 -200 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 200 0 0 0 {name=R1 w=0.5u l=520u model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 200 -30 0 1 {name=l1 sig_type=std_logic lab=VREFC}
 C {devices/lab_pin.sym} 200 30 0 1 {name=l2 sig_type=std_logic lab=N1}
-T {eight in series, 1.55 Mohm each} 140 45 0 0 0.2 0.2 {}
+T {eight in series, 1.54 Mohm each} 140 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 460 0 0 0 {name=R2 w=0.5u l=520u model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 460 -30 0 1 {name=l3 sig_type=std_logic lab=N1}
 C {devices/lab_pin.sym} 460 30 0 1 {name=l4 sig_type=std_logic lab=N2}

@@ -21,7 +21,7 @@ T {about IP/4 into CT} 140 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 460 0 0 0 {name=CT model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 460 -30 0 1 {name=l5 sig_type=std_logic lab=TMR}
 C {devices/lab_pin.sym} 460 30 0 1 {name=l6 sig_type=std_logic lab=VSS}
-T {1 pF: release 0.3 to 0.6 ms} 400 45 0 0 0.2 0.2 {}
+T {1 pF sets the release delay} 400 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 720 0 0 0 {name=MTR l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 740 -30 0 1 {name=l7 sig_type=std_logic lab=TMR}
 C {devices/lab_pin.sym} 700 0 0 0 {name=l8 sig_type=std_logic lab=ARM}
