@@ -32,10 +32,10 @@ xpadb 0 vdddb 0 vddb pad_b test_b sg13g2_IOPadAnalog
 cpa pad_a 0 100p
 cpb pad_b 0 100p
 * start the operating point near the conducting, released state of both cores
-.nodeset v(xa.xcore.arm)=0 v(vref_a)=0.85 v(xa.xcore.vrefc)=0.85 v(xa.pg)={vdd-0.75} v(xa.xcore.ng)=0.6
+.nodeset v(xa.xcore.arm)=0 v(vref_a)=0.85 v(xa.xcore.vrefc)=0.85 v(xa.pg)={vdd-0.75} v(xa.ng)=0.6
 + v(xa.xcore.xstack.a)=0.62 v(xa.xcore.xstack.b)=0.75 v(xa.xcore.xstack.s1)=0.12 v(xa.xcore.xstack.s2)=0.22
 + v(xa.xcore.xloop.sr)=0.065 v(xa.xcore.xpre.tmr)={vdd} v(xa.xcore.xpre.en)=0 v(xa.xcore.xpre.enb)={vdd}
-.nodeset v(xb.xcore.arm)=0 v(vref_b)=0.85 v(xb.xcore.vrefc)=0.85 v(xb.pg)={vdd-0.75} v(xb.xcore.ng)=0.6
+.nodeset v(xb.xcore.arm)=0 v(vref_b)=0.85 v(xb.xcore.vrefc)=0.85 v(xb.pg)={vdd-0.75} v(xb.ng)=0.6
 + v(xb.xcore.xstack.a)=0.62 v(xb.xcore.xstack.b)=0.75 v(xb.xcore.xstack.s1)=0.12 v(xb.xcore.xstack.s2)=0.22
 + v(xb.xcore.xloop.sr)=0.065 v(xb.xcore.xpre.tmr)={vdd} v(xb.xcore.xpre.en)=0 v(xb.xcore.xpre.enb)={vdd}
 

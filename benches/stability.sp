@@ -36,12 +36,12 @@ rmeter PAD 0 10meg
 * Its timer is held at 0 V, as during start-up, so that the follower drives VREF through the
 * T-switch with the filter in place. The same H/(1 - H) reading gives its loop gain.
 vddp vddp 0 {vdd}
-xpc vddp 0 vref_p vrefc_p pg_p wavzero_core
+xpc vddp 0 vref_p vrefc_p pg_p ng_p wavzero_core
 cref_p vref_p 0 2p
 cpg_p pg_p 0 1p
 vtmr_p xpc.xpre.tmr 0 0
 iinj_p 0 vrefc_p dc 0 ac 1n
-.nodeset v(xpc.arm)=0 v(vref_p)=0.85 v(vrefc_p)=0.85 v(pg_p)={vdd-0.75} v(xpc.ng)=0.6
+.nodeset v(xpc.arm)=0 v(vref_p)=0.85 v(vrefc_p)=0.85 v(pg_p)={vdd-0.75} v(ng_p)=0.6
 + v(xpc.xstack.a)=0.62 v(xpc.xstack.b)=0.75 v(xpc.xstack.s1)=0.12 v(xpc.xstack.s2)=0.22
 + v(xpc.xloop.sr)=0.065 v(xpc.xpre.en)={vdd} v(xpc.xpre.enb)=0 v(xpc.xpre.fout)=0.85
 
@@ -53,7 +53,7 @@ vinj drv_inj 0 dc 0 ac 1
 cinj drv_inj VREF 1
 
 * start every operating point near the conducting, released state of the core
-.nodeset v(xwz.xcore.arm)=0 v(VREF)=0.85 v(xwz.VREFC)=0.85 v(xwz.PG)={vdd-0.75} v(xwz.xcore.ng)=0.6
+.nodeset v(xwz.xcore.arm)=0 v(VREF)=0.85 v(xwz.VREFC)=0.85 v(xwz.PG)={vdd-0.75} v(xwz.ng)=0.6
 + v(xwz.xcore.xstack.a)=0.62 v(xwz.xcore.xstack.b)=0.75 v(xwz.xcore.xstack.s1)=0.12 v(xwz.xcore.xstack.s2)=0.22
 + v(xwz.xcore.xloop.sr)=0.065 v(xwz.xcore.xpre.tmr)={vdd} v(xwz.xcore.xpre.en)=0 v(xwz.xcore.xpre.enb)={vdd}
 

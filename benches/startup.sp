@@ -5,12 +5,12 @@
 .csparam ramp_s={ramp}
 * the dc value serves the operating point, the waveform the transient
 vdd vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd} 4.2m {vdd} 4.21m 1.0 9.21m 1.0 9.22m {vdd})
-xdut vdd 0 vref vrefc pg wavzero_core
+xdut vdd 0 vref vrefc pg ng wavzero_core
 cload vref 0 2p
 * gate load of the test path on PG
 cpg pg 0 1p
 * start the operating point near the conducting, released state
-.nodeset v(xdut.arm)=0 v(vref)=0.85 v(vrefc)=0.85 v(pg)={vdd-0.75} v(xdut.ng)=0.6
+.nodeset v(xdut.arm)=0 v(vref)=0.85 v(vrefc)=0.85 v(pg)={vdd-0.75} v(ng)=0.6
 + v(xdut.xstack.a)=0.62 v(xdut.xstack.b)=0.75 v(xdut.xstack.s1)=0.12 v(xdut.xstack.s2)=0.22
 + v(xdut.xloop.sr)=0.065 v(xdut.xpre.tmr)={vdd} v(xdut.xpre.en)=0 v(xdut.xpre.enb)={vdd}
 

@@ -27,14 +27,19 @@ rdsel_i drv_sel_i SEL_I 1k
 xwz VDD 0 VDDD VREF TEST EN_BUF SEL_V EN_IMIR SEL_I wavzero
 cvref VREF 0 2p
 
-* PAD AND TESTER, 1 GOHM UNTIL IT HOLDS THE PAD
+* PAD AND TESTER
+* The tester holds the pad at 1.0 V through 100 ohm, and reads the buffered VREF through 1 Gohm.
 xpad 0 VDD 0 VDD PAD TEST sg13g2_IOPadAnalog
 cpad PAD 0 100p
 vtester drv_tester 0 1.0
-rtester drv_tester PAD 1G
+rtester drv_tester PAD 100
 
-* start every operating point near the conducting, released state of the core
-.nodeset v(xwz.xcore.arm)=0 v(VREF)=0.85 v(xwz.VREFC)=0.85 v(xwz.PG)={vdd-0.75} v(xwz.xcore.ng)=0.6
+* Start every operating point near the conducting, released state of the core, and the buffer
+* near its enabled state: from the off state's guess, Newton fails for some mismatch samples in
+* buffered mode, and the fallback transient then stops where the pad's diode model steps.
+.nodeset v(xwz.xbuf.tail)=1.78 v(xwz.xbuf.tu)=1.78 v(xwz.xbuf.v1)=0.67 v(xwz.xbuf.d2)=0.55
++ v(xwz.xbuf.pb)={vdd-0.82} v(xwz.xbuf.nb)=0.56 v(xwz.buf)=0.85 v(TEST)=0.85 v(PAD)=0.85
++ v(xwz.xcore.arm)=0 v(VREF)=0.85 v(xwz.VREFC)=0.85 v(xwz.PG)={vdd-0.75} v(xwz.ng)=0.6
 + v(xwz.xcore.xstack.a)=0.62 v(xwz.xcore.xstack.b)=0.75 v(xwz.xcore.xstack.s1)=0.12 v(xwz.xcore.xstack.s2)=0.22
 + v(xwz.xcore.xloop.sr)=0.065 v(xwz.xcore.xpre.tmr)={vdd} v(xwz.xcore.xpre.en)=0 v(xwz.xcore.xpre.enb)={vdd}
 
@@ -57,19 +62,23 @@ set drive = "$&high"
 optran 1 1 1 1u 5m 0
 
 * NORMAL MODE
+* The pin is held here, because with a floating pin the first operating point fails at slow
+* and 3.6 V on some mismatch samples.
 op
 set vref_normal = "$curplot$at_vref"
 set vrefc_normal = "$curplot$at_vrefc"
+set i_normal = "$curplot$at_tester"
 
 * BUFFERED VREF
 alter ven_buf dc = $drive
 alter vsel_v dc = $drive
+alter rtester 1G
 op
 set vref_buf = "$curplot$at_vref"
 set vrefc_buf = "$curplot$at_vrefc"
 set test_buf = "$curplot$at_test"
 
-* LOOP CURRENT, TESTER HOLDS THE PAD AT 1.0 V
+* LOOP CURRENT
 alter ven_buf dc = 0
 alter vsel_v dc = 0
 alter ven_imir dc = $drive
@@ -80,19 +89,14 @@ set vref_imir = "$curplot$at_vref"
 set vrefc_imir = "$curplot$at_vrefc"
 set i_imir = "$curplot$at_tester"
 
-* NORMAL MODE, TESTER HOLDS THE PAD AT 1.0 V
-alter ven_imir dc = 0
-alter vsel_i dc = 0
-op
-set i_normal = "$curplot$at_tester"
-
 * FIGURES
 let vref_normal = $vref_normal
 let settled = abs(vref_normal - $vrefc_normal)
 let drift_buf = abs($vrefc_buf - $vrefc_normal)
 let drift_imir = abs($vrefc_imir - $vrefc_normal)
-let copy_na = 1e9*($i_imir - $i_normal)
-echo normal-mode VREF $&vref_normal V, loop-current copy $&copy_na nA at TM 10 minus TM 00
+* the copy sinks its current from the pin
+let copy_na = 1e9*($i_normal - $i_imir)
+echo normal-mode VREF $&vref_normal V, loop-current copy $&copy_na nA, TM 00 minus TM 10
 echo VREFC moves $&drift_buf V in buffered mode and $&drift_imir V in loop-current mode
 if vref_normal < 0.75 or vref_normal > 1.35
   echo no figures: VREF is outside the function range in normal mode

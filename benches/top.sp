@@ -18,11 +18,18 @@ cvref vref 0 2p
 * The pad's resistors take their substrate from the global sub!.
 .global sub!
 vsub sub! 0 0
-* The tester forces TEST to 1.0 V from the change to TM = 10 onwards. Its relay is a conductance
-* that ramps over 1 us, because an ideal switch that closes onto the pad stops the transient.
 xpad 0 vddd 0 vdd pad test sg13g2_IOPadAnalog
 cpad pad 0 100p
-vrelay relay 0 pwl(0 0 1620u 0 1621u 1)
+
+* The pin starts at 0.5 V. The kit's model of the pad's secondary diode steps its current and
+* charge at about 78 mV of reverse bias, and a pin charged through that point by the voltage gate
+* stops the transient with "timestep too small". The pad itself is left as the kit has it.
+.ic v(pad)=0.5 v(test)=0.5
+
+* The tester forces TEST to 1.0 V from 2 us after the change to TM = 10, once the voltage gate
+* is open. Its relay is a conductance that ramps over 1 us, because an ideal switch that closes
+* onto the pad stops the transient.
+vrelay relay 0 pwl(0 0 {t_imir+2u} 0 {t_imir+3u} 1)
 brelay pad force i = (v(pad) - v(force)) * v(relay) * 1
 rforce force forcing 1k
 vforce forcing 0 1.0
@@ -33,29 +40,41 @@ xprobe probe xdut.pg vdd vdd sg13_hv_pmos w=2u l=20u ng=1 m=1
 vprobe probe probe_bias 0
 vprobe_bias probe_bias 0 pwl(0 0 10u 1.0)
 
+* TEST SEQUENCE
+* The tester enters TM = 01 once VREF has settled from power-up, then TM = 10, then 00. It waits
+* 37500 cycles of 50 MHz in each mode before it reads, which covers BREAK and SETTLE and the
+* recovery of VREF from what the mode change couples into it.
+.param t_vref=2500u wait=750u t_imir={t_vref+wait} t_back={t_imir+wait} t_end={t_back+wait}
+.csparam t_vref={t_vref}
+.csparam t_imir={t_imir}
+.csparam t_back={t_back}
+.csparam t_end={t_end}
+
 * TESTER CLOCK
 * A 50 MHz digital oscillator, gated by the tester's analog clock enable into three bursts of
 * 5700 cycles, each enough for one mode change. Analog clock edges cost about 20 time points a
-* cycle, while the digital clock adds none, so the waits are still counted in clock cycles.
+* cycle, while the digital clock adds none. The enable changes 5 ns after a clock edge.
 .model tester_osc d_osc(cntl_array=[-1 1] freq_array=[50e6 50e6] duty_cycle=0.5 init_phase=0
 + rise_delay=1n fall_delay=1n)
 vosc_ctl osc_ctl 0 0
 aosc osc_ctl clk_free tester_osc
-vclk_en clk_en_src 0 pwl(0 0 1105.015u 0 1105.017u {vddd} 1219.015u {vddd} 1219.017u 0
-+ 1619.015u 0 1619.017u {vddd} 1733.015u {vddd} 1733.017u 0
-+ 1799.015u 0 1799.017u {vddd} 1913.015u {vddd} 1913.017u 0)
+vclk_en clk_en_src 0 pwl(0 0
++ {t_vref-0.985u} 0 {t_vref-0.983u} {vddd} {t_vref+113.015u} {vddd} {t_vref+113.017u} 0
++ {t_imir-0.985u} 0 {t_imir-0.983u} {vddd} {t_imir+113.015u} {vddd} {t_imir+113.017u} 0
++ {t_back-0.985u} 0 {t_back-0.983u} {vddd} {t_back+113.015u} {vddd} {t_back+113.017u} 0)
 rclk_en clk_en_src clk_en 50
 cclk_en clk_en 0 1p
 .model clock_gate d_and(rise_delay=0.5n fall_delay=0.5n)
 aclk_gate [clk_free clk_en_d] clk_d clock_gate
 
 * RESET AND MODE PINS
-* RST_N follows VDDD, is asserted at 1100 us and released against the clock.
-vrst rst_src 0 pwl(0 0 300u 0 310u {vddd} 1100u {vddd} 1100.002u 0 1105.3u 0 1105.302u {vddd})
+* RST_N follows VDDD, is asserted 6 us before TM = 01 and released against the clock.
+vrst rst_src 0 pwl(0 0 300u 0 310u {vddd} {t_vref-6u} {vddd} {t_vref-5.998u} 0
++ {t_vref-0.7u} 0 {t_vref-0.698u} {vddd})
 rrst rst_src rst_n 50
 crst rst_n 0 1p
-vtm1 tm1_src 0 pwl(0 0 1620u 0 1620.002u {vddd} 1800u {vddd} 1800.002u 0)
-vtm0 tm0_src 0 pwl(0 0 1106u 0 1106.002u {vddd} 1620u {vddd} 1620.002u 0)
+vtm1 tm1_src 0 pwl(0 0 {t_imir} 0 {t_imir+2n} {vddd} {t_back} {vddd} {t_back+2n} 0)
+vtm0 tm0_src 0 pwl(0 0 {t_vref} 0 {t_vref+2n} {vddd} {t_imir} {vddd} {t_imir+2n} 0)
 rtm1 tm1_src tm1 50
 rtm0 tm0_src tm0 50
 ctm1 tm1 0 1p
@@ -87,35 +106,44 @@ csel_i sel_i 0 5f
 
 .control
 set num_threads=1
+* d_cosim cuts an analog step at each controller edge, and at reltol 1e-5 a rejected cut step
+* sends ngspice back behind Icarus (time reversal).
+option reltol=1e-4
 save vdd vref test viddq#branch vforce#branch vprobe#branch
-* d_cosim runs Icarus over each accepted step and cuts the step at an output it finds inside.
-* When the cut step fails again, ngspice returns behind Icarus (time reversal), so steps stay short.
-tran 1u 2000u 0 0.2u
+tran 1u $&t_end 0 0.2u
 
 * A failed measure keeps the value it had, so each starts from a mark that is tested.
 let mark = -1e30
 let idd_late = mark
 let vdd_end = mark
-let test_avg = mark
+let vref_normal = mark
 let vref_buffered = mark
+let test_buffered = mark
+let vref_copy = mark
 let itest_copy = mark
-let itest_normal = mark
 let ip = mark
 let vref_end = mark
+let itest_normal = mark
 
+let before_vref = t_vref - 20u
+let before_imir = t_imir - 20u
+let before_back = t_back - 20u
+let before_end = t_end - 20u
 meas tran idd_late avg i(viddq) from=1000u to=1090u
-meas tran vdd_end avg v(vdd) from=1900u to=2000u
-meas tran test_avg avg v(test) from=1590u to=1610u
-meas tran vref_buffered avg v(vref) from=1590u to=1610u
-meas tran itest_copy avg i(vforce) from=1780u to=1795u
-meas tran itest_normal avg i(vforce) from=1880u to=1895u
-meas tran ip avg i(vprobe) from=1780u to=1795u
-meas tran vref_end avg v(vref) from=1980u to=2000u
+meas tran vdd_end avg v(vdd) from=$&before_end to=$&t_end
+meas tran vref_normal avg v(vref) from=$&before_vref to=$&t_vref
+meas tran vref_buffered avg v(vref) from=$&before_imir to=$&t_imir
+meas tran test_buffered avg v(test) from=$&before_imir to=$&t_imir
+meas tran vref_copy avg v(vref) from=$&before_back to=$&t_back
+meas tran itest_copy avg i(vforce) from=$&before_back to=$&t_back
+meas tran ip avg i(vprobe) from=$&before_back to=$&t_back
+meas tran vref_end avg v(vref) from=$&before_end to=$&t_end
+meas tran itest_normal avg i(vforce) from=$&before_end to=$&t_end
 
 * An aborted transient leaves measures over a short record that read 0, so its end is checked.
 let failed = 0
-let t_end = time[length(time) - 1]
-if t_end < 1.999e-3
+let t_last = time[length(time) - 1]
+if t_last < t_end - 1n
   let failed = 1
 end
 if idd_late = mark
@@ -124,22 +152,28 @@ end
 if vdd_end = mark
   let failed = 1
 end
-if test_avg = mark
+if vref_normal = mark
   let failed = 1
 end
 if vref_buffered = mark
   let failed = 1
 end
-if itest_copy = mark
+if test_buffered = mark
   let failed = 1
 end
-if itest_normal = mark
+if vref_copy = mark
+  let failed = 1
+end
+if itest_copy = mark
   let failed = 1
 end
 if ip = mark
   let failed = 1
 end
 if vref_end = mark
+  let failed = 1
+end
+if itest_normal = mark
   let failed = 1
 end
 if failed = 1
@@ -151,17 +185,33 @@ if ip < 1n
   quit 1
 end
 
+* The copy sinks its current from the pin, so the tester supplies more at TM = 10.
 let idd_vddd_late_na = idd_late * 1e9
-let test_minus_vref_mv = (test_avg - vref_buffered) * 1e3
-let copy_ratio = (itest_copy - itest_normal) / ip
+let copy_ratio = (itest_normal - itest_copy) / ip
 let vref_v = vref_end
 
-echo "vref_v = $&vref_v"
-if vdd_end >= 2.5
-  echo "test_minus_vref_mv = $&test_minus_vref_mv"
+* VREF at the end of each mode's wait against VREF just before that mode, the worst of three
+let shift_vref = (vref_buffered - vref_normal) * 1e3
+let shift_imir = (vref_copy - vref_buffered) * 1e3
+let shift_back = (vref_end - vref_copy) * 1e3
+let vref_mode_shift_mv = shift_vref
+if abs(shift_imir) > abs(vref_mode_shift_mv)
+  let vref_mode_shift_mv = shift_imir
 end
+if abs(shift_back) > abs(vref_mode_shift_mv)
+  let vref_mode_shift_mv = shift_back
+end
+let test_read_error_mv = (test_buffered - vref_normal) * 1e3
+
+echo "vref_v = $&vref_v"
+echo "vref_mode_shift_mv = $&vref_mode_shift_mv"
 echo "copy_ratio = $&copy_ratio"
 echo "idd_vddd_late_na = $&idd_vddd_late_na"
+* The buffer's input pair runs out of range under 2.5 V.
+if vdd_end >= 2.5
+  echo "test_read_error_mv = $&test_read_error_mv"
+end
+echo "shifts in mV: to TM 01 $&shift_vref, to TM 10 $&shift_imir, back to 00 $&shift_back"
 .endc
 
 .end

@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was read by reviewers who had no part in it, working concrete cases by hand with the kit's
-numbers. A second reading added four cases (S1 to S4). Each case below names the failing case, how
+numbers. A second reading added four cases (S1 to S4). The first landing was then run at the corners,
+at the crossings of the specification's ranges and with 200 mismatch samples, which gave F1 to F8. Each case below names the failing case, how
 serious it is, what was changed, and the run that covers it. Figures quoted here come from
 ``signoff sim`` runs of the named bench at the named corner.
 
@@ -103,8 +104,8 @@ serious it is, what was changed, and the run that covers it. Figures quoted here
      - serious
      - The top bench holds TEST at 1.0 V and divides I(TEST) at TM = 10 minus TM = 00 by the loop
        current.
-     - Project row copy_ratio (9 to 11) at every corner, measured at slow only so far because the top
-       transient stops at tt and fast. The testbus bench also prints the copy in nA at DC.
+     - Project row copy_ratio (9 to 11) at every corner, met at all three (10.06 to 10.09, whole
+       signoff run). The testbus bench also prints the copy in nA at DC.
    * - S3
      - A reference that settles in a wrong state reports a short start-up time.
      - serious
@@ -118,3 +119,70 @@ serious it is, what was changed, and the run that covers it. Figures quoted here
      - The counts are fixed for 50 MHz (500 and 5000 cycles) in every build, the times are minimums,
        and the tester waits in clock cycles.
      - Logic bench at 1 and 50 MHz with one build.
+   * - F1
+     - The top transient stops with "timestep too small" where the voltage gate closes onto the
+       discharged 100 pF pad (tt, 1216 us), and at fast ngspice steps back behind the controller's
+       Icarus process.
+     - serious
+     - The pad stays the kit's. The kit's model of its secondary diode steps its current and charge
+       at about 78 mV of reverse bias, so the top bench starts the pin at 0.5 V (``.ic``, with the
+       reason beside it) and runs at reltol 1e-4, that bench only.
+     - Rows function_typical, function, copy_ratio and late_vddd_current, met at every corner.
+   * - F2
+     - The test buffer rests at VDD when off and slews 2.1 V at 0.029 V/us after EN_BUF, so it is
+       370 mV high when its gate closes.
+     - serious
+     - The buffer's output is held at VSS when off, and the mirror node D2 too, which was otherwise
+       set by leakage alone and made the operating point fail at slow and 3.6 V. With the gate
+       still open the output comes within 1 mV of VREF about 50 us after EN_BUF (top bench, slow).
+     - Row test_read_error (TEST at the end of the buffered wait minus the normal-mode VREF, within
+       5 mV) from the top bench at every corner, at 2.5 and 3.6 V.
+   * - F3
+     - Mode changes disturb the core: enabling the buffer lifts VREF by 48 mV (its input device's
+       well swings with the tail), and enabling the loop-current copy pulls PG up by 130 mV, which
+       drops IP from 13.5 to 1.1 nA.
+     - serious
+     - The input pair's well is tied to VDD, so the gate sees only the small inversion charge when
+       the tail switches. The buffer's tail and bias come from two short devices on PG, so their
+       channel charge is about a hundredth of eight long units'. The copy is ten nMOS units of M1
+       on NG whose drain is clamped to VSS when off, so nothing on PG or NG switches until SEL_I
+       closes. What remains (under 1.5 mV on VREF, decaying with the filter) is covered by the
+       tester's wait of 37500 cycles at 50 MHz in each mode.
+     - Row vref_mode_shift (VREF at the end of each mode's wait minus VREF before that mode, within
+       1 mV) from the top bench at every corner.
+   * - F4
+     - The start-up kick drives VREFC to 2.8 V and VREF above 2 V, the precharge release grounds
+       the follower's output while the T-switch still joins it to VREF, and the timer releases
+       with VREFC 14 to 30% high.
+     - serious
+     - Not fixed yet: a current-limited kick, a break-before-make release and a release only once
+       VREFC has settled.
+     - Not yet covered. Listed in ``signoff/pending``; the row on VREF's overshoot comes with the
+       repair.
+   * - F5
+     - Devices outside the kit's stated model range (L over 10 um, W over 10 um a finger).
+     - serious
+     - Not fixed yet: series strings and fingers, then the TC re-centred.
+     - Not yet covered. Listed in ``signoff/pending``; a netlist check in make comes with the
+       repair.
+   * - F6
+     - When VDDD falls in a test mode the level shifters' latches hold, and the fail-safe detector
+       is too slow for a short dip.
+     - serious
+     - Not fixed yet: a faster detector shared by the four shifters.
+     - Not yet covered. Listed in ``signoff/pending``; a row on the time to every output off comes
+       with the repair.
+   * - F7
+     - Some testbus mismatch samples at slow and 3.6 V reach the core's operating point only
+       through the transient fallback, so they give no figure.
+     - serious
+     - In part: the tester now holds the pin in normal mode, D2 is clamped in the off buffer, and
+       the testbus bench starts Newton near the enabled buffer. At slow and 3.6 V, 8 of 30 samples
+       still reach one mode's operating point only through ngspice's transient fallback.
+     - Row testbus_error, listed in ``signoff/pending`` at slow and 3.6 V.
+   * - F8
+     - The vth0 bench extracts the maximum-gm threshold, about 300 mV above the threshold of the
+       technique's subthreshold law.
+     - minor
+     - Not fixed yet: the subthreshold-law extraction becomes the figure.
+     - Stretch row vth0_tracking, listed in ``signoff/pending``.

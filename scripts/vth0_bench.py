@@ -174,11 +174,11 @@ def core_deck(header, netlist, core_path):
 .include {header}
 .include {netlist}
 .include {core_path}
-xcore vdd 0 vref vrefc pg wavzero_core
+xcore vdd 0 vref vrefc pg ng wavzero_core
 vdd vdd 0 {{vdd}}
 cref vref 0 {VREF_LOAD}
 * start the operating point near the conducting, released state
-.nodeset v(xcore.arm)=0 v(vref)=0.85 v(vrefc)=0.85 v(pg)={{vdd-0.75}} v(xcore.ng)=0.6
+.nodeset v(xcore.arm)=0 v(vref)=0.85 v(vrefc)=0.85 v(pg)={{vdd-0.75}} v(ng)=0.6
 + v(xcore.xstack.a)=0.62 v(xcore.xstack.b)=0.75 v(xcore.xstack.s1)=0.12 v(xcore.xstack.s2)=0.22
 + v(xcore.xloop.sr)=0.065 v(xcore.xpre.tmr)={{vdd}} v(xcore.xpre.en)=0 v(xcore.xpre.enb)={{vdd}}
 .save v(vref) v(xcore.arm) v(xcore.xpre.en)

@@ -3,7 +3,7 @@
 .include wavzero_core.spice
 
 .subckt wavzero VDD VSS VDDD VREF TEST EN_BUF SEL_V EN_IMIR SEL_I
-xcore VDD VSS VREF VREFC PG wavzero_core
+xcore VDD VSS VREF VREFC PG NG wavzero_core
 
 * LEVEL SHIFTERS
 * SPICE names are not case sensitive, so the VDD-domain copies carry an _h suffix
@@ -14,9 +14,10 @@ xls_seli VDD VSS VDDD PG SEL_I sel_i_h sel_i_hb lshift
 
 * TEST PATH
 xbuf VDD VSS PG VREF buf en_buf_h en_buf_hb tbuf
-xmux VDD VSS PG buf TEST sel_v_h sel_v_hb en_imir_h en_imir_hb sel_i_h sel_i_hb tmux
+xmux VDD VSS NG buf TEST sel_v_h sel_v_hb en_imir_h en_imir_hb sel_i_h sel_i_hb tmux
 
 * estimated wire loads between the blocks
 cw_pg PG VSS 30f
+cw_ng NG VSS 20f
 cw_buf buf VSS 20f
 .ends wavzero

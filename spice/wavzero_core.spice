@@ -1,6 +1,6 @@
 * Wavzero core: start-up, loop, voltage stack, precharge and output filter
 
-.subckt wavzero_core VDD VSS VREF VREFC PG
+.subckt wavzero_core VDD VSS VREF VREFC PG NG
 xstart VDD VSS PG NG ARM startup
 xloop VDD VSS PG NG VREFC loop
 xstack VDD VSS PG NG VREFC stack

@@ -11,55 +11,13 @@ C {devices/ipin.sym} -100 -210 0 0 {name=p4 lab=INP}
 C {devices/opin.sym} -100 -180 0 0 {name=p5 lab=OUT}
 C {devices/ipin.sym} -100 -150 0 0 {name=p6 lab=EN}
 C {devices/ipin.sym} -100 -120 0 0 {name=p7 lab=ENB}
-T {TAIL, EIGHT LOOP UNITS (8 IP)} 200 -200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 0 0 0 {name=MT1 l=20u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {TAIL, 8 IP} 200 -200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 0 0 0 {name=MT1 l=2u w=0.96u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 -30 0 1 {name=l1 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l2 sig_type=std_logic lab=PG}
 C {devices/lab_pin.sym} 220 30 0 1 {name=l3 sig_type=std_logic lab=TU}
 C {devices/lab_pin.sym} 220 0 0 1 {name=l4 sig_type=std_logic lab=VDD}
-T {loop unit} 140 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 460 0 0 0 {name=MT2 l=20u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 480 -30 0 1 {name=l5 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 440 0 0 0 {name=l6 sig_type=std_logic lab=PG}
-C {devices/lab_pin.sym} 480 30 0 1 {name=l7 sig_type=std_logic lab=TU}
-C {devices/lab_pin.sym} 480 0 0 1 {name=l8 sig_type=std_logic lab=VDD}
-T {loop unit} 400 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 720 0 0 0 {name=MT3 l=20u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 740 -30 0 1 {name=l9 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 700 0 0 0 {name=l10 sig_type=std_logic lab=PG}
-C {devices/lab_pin.sym} 740 30 0 1 {name=l11 sig_type=std_logic lab=TU}
-C {devices/lab_pin.sym} 740 0 0 1 {name=l12 sig_type=std_logic lab=VDD}
-T {loop unit} 660 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 980 0 0 0 {name=MT4 l=20u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1000 -30 0 1 {name=l13 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 960 0 0 0 {name=l14 sig_type=std_logic lab=PG}
-C {devices/lab_pin.sym} 1000 30 0 1 {name=l15 sig_type=std_logic lab=TU}
-C {devices/lab_pin.sym} 1000 0 0 1 {name=l16 sig_type=std_logic lab=VDD}
-T {loop unit} 920 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1240 0 0 0 {name=MT5 l=20u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1260 -30 0 1 {name=l17 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1220 0 0 0 {name=l18 sig_type=std_logic lab=PG}
-C {devices/lab_pin.sym} 1260 30 0 1 {name=l19 sig_type=std_logic lab=TU}
-C {devices/lab_pin.sym} 1260 0 0 1 {name=l20 sig_type=std_logic lab=VDD}
-T {loop unit} 1180 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 0 0 0 {name=MT6 l=20u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1520 -30 0 1 {name=l21 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1480 0 0 0 {name=l22 sig_type=std_logic lab=PG}
-C {devices/lab_pin.sym} 1520 30 0 1 {name=l23 sig_type=std_logic lab=TU}
-C {devices/lab_pin.sym} 1520 0 0 1 {name=l24 sig_type=std_logic lab=VDD}
-T {loop unit} 1440 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1760 0 0 0 {name=MT7 l=20u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1780 -30 0 1 {name=l25 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1740 0 0 0 {name=l26 sig_type=std_logic lab=PG}
-C {devices/lab_pin.sym} 1780 30 0 1 {name=l27 sig_type=std_logic lab=TU}
-C {devices/lab_pin.sym} 1780 0 0 1 {name=l28 sig_type=std_logic lab=VDD}
-T {loop unit} 1700 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2020 0 0 0 {name=MT8 l=20u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 2040 -30 0 1 {name=l29 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2000 0 0 0 {name=l30 sig_type=std_logic lab=PG}
-C {devices/lab_pin.sym} 2040 30 0 1 {name=l31 sig_type=std_logic lab=TU}
-C {devices/lab_pin.sym} 2040 0 0 1 {name=l32 sig_type=std_logic lab=VDD}
-T {loop unit} 1960 45 0 0 0.2 0.2 {}
+T {8 IP, short L keeps PG still} 140 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2280 0 0 0 {name=MTS l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2300 -30 0 1 {name=l33 sig_type=std_logic lab=TU}
 C {devices/lab_pin.sym} 2260 0 0 0 {name=l34 sig_type=std_logic lab=ENB}
@@ -77,13 +35,13 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 200 160 0 0 {name=MI1 l=10u w=20u ng=1 m=1 model=
 C {devices/lab_pin.sym} 220 130 0 1 {name=l41 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 180 160 0 0 {name=l42 sig_type=std_logic lab=INP}
 C {devices/lab_pin.sym} 220 190 0 1 {name=l43 sig_type=std_logic lab=V1}
-C {devices/lab_pin.sym} 220 160 0 1 {name=l44 sig_type=std_logic lab=TAIL}
-T {200 um2, 0.45 mV sigma} 140 205 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 220 160 0 1 {name=l44 sig_type=std_logic lab=VDD}
+T {200 um2, 0.45 mV sigma, well on VDD} 140 205 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 460 160 0 0 {name=MI2 l=10u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 480 130 0 1 {name=l45 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 440 160 0 0 {name=l46 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 480 190 0 1 {name=l47 sig_type=std_logic lab=D2}
-C {devices/lab_pin.sym} 480 160 0 1 {name=l48 sig_type=std_logic lab=TAIL}
+C {devices/lab_pin.sym} 480 160 0 1 {name=l48 sig_type=std_logic lab=VDD}
 T {matches MI1, gate on OUT} 400 205 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 720 160 0 0 {name=ML1 l=30u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 740 130 0 1 {name=l49 sig_type=std_logic lab=V1}
@@ -107,6 +65,12 @@ C {sg13g2_pr/cap_cmim.sym} 1500 160 0 0 {name=CC model=cap_cmim w=50u l=50u m=1 
 C {devices/lab_pin.sym} 1500 130 0 1 {name=l61 sig_type=std_logic lab=V1}
 C {devices/lab_pin.sym} 1500 190 0 1 {name=l62 sig_type=std_logic lab=OUT}
 T {3.75 pF, PM 60 deg at 100 pF} 1440 205 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1760 160 0 0 {name=MDO l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1780 130 0 1 {name=l121 sig_type=std_logic lab=D2}
+C {devices/lab_pin.sym} 1740 160 0 0 {name=l122 sig_type=std_logic lab=ENB}
+C {devices/lab_pin.sym} 1780 190 0 1 {name=l123 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1780 160 0 1 {name=l124 sig_type=std_logic lab=VSS}
+T {holds D2 low, minimum} 1700 205 0 0 0.2 0.2 {}
 T {OUTPUT STAGE, 800 IP} 200 260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 320 0 0 {name=MO1 l=2u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 290 0 1 {name=l63 sig_type=std_logic lab=OUT}
@@ -120,37 +84,19 @@ C {devices/lab_pin.sym} 440 320 0 0 {name=l68 sig_type=std_logic lab=PB}
 C {devices/lab_pin.sym} 480 350 0 1 {name=l69 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 480 320 0 1 {name=l70 sig_type=std_logic lab=VDD}
 T {x20 of MBP, slews 100 pF} 400 365 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 720 320 0 0 {name=MOU l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 740 290 0 1 {name=l71 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 700 320 0 0 {name=l72 sig_type=std_logic lab=EN}
-C {devices/lab_pin.sym} 740 350 0 1 {name=l73 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 740 320 0 1 {name=l74 sig_type=std_logic lab=VDD}
-T {holds OUT high, minimum} 660 365 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 320 0 0 {name=MOU l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 740 290 0 1 {name=l71 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 700 320 0 0 {name=l72 sig_type=std_logic lab=ENB}
+C {devices/lab_pin.sym} 740 350 0 1 {name=l73 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 740 320 0 1 {name=l74 sig_type=std_logic lab=VSS}
+T {holds OUT low, minimum} 660 365 0 0 0.2 0.2 {}
 T {OUTPUT BIAS, 4 IP x 10 x 20} 200 420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 480 0 0 {name=MB1 l=20u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 480 0 0 {name=MB1 l=2u w=0.48u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 450 0 1 {name=l75 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 180 480 0 0 {name=l76 sig_type=std_logic lab=PG}
 C {devices/lab_pin.sym} 220 510 0 1 {name=l77 sig_type=std_logic lab=BU}
 C {devices/lab_pin.sym} 220 480 0 1 {name=l78 sig_type=std_logic lab=VDD}
-T {loop unit} 140 525 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 460 480 0 0 {name=MB2 l=20u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 480 450 0 1 {name=l79 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 440 480 0 0 {name=l80 sig_type=std_logic lab=PG}
-C {devices/lab_pin.sym} 480 510 0 1 {name=l81 sig_type=std_logic lab=BU}
-C {devices/lab_pin.sym} 480 480 0 1 {name=l82 sig_type=std_logic lab=VDD}
-T {loop unit} 400 525 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 720 480 0 0 {name=MB3 l=20u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 740 450 0 1 {name=l83 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 700 480 0 0 {name=l84 sig_type=std_logic lab=PG}
-C {devices/lab_pin.sym} 740 510 0 1 {name=l85 sig_type=std_logic lab=BU}
-C {devices/lab_pin.sym} 740 480 0 1 {name=l86 sig_type=std_logic lab=VDD}
-T {loop unit} 660 525 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 980 480 0 0 {name=MB4 l=20u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1000 450 0 1 {name=l87 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 960 480 0 0 {name=l88 sig_type=std_logic lab=PG}
-C {devices/lab_pin.sym} 1000 510 0 1 {name=l89 sig_type=std_logic lab=BU}
-C {devices/lab_pin.sym} 1000 480 0 1 {name=l90 sig_type=std_logic lab=VDD}
-T {loop unit} 920 525 0 0 0.2 0.2 {}
+T {4 IP, short L keeps PG still} 140 525 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1240 480 0 0 {name=MBS l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1260 450 0 1 {name=l91 sig_type=std_logic lab=BU}
 C {devices/lab_pin.sym} 1220 480 0 0 {name=l92 sig_type=std_logic lab=ENB}

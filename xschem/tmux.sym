@@ -14,9 +14,9 @@ T {VDD} -75 -116 0 0 0.2 0.2 {}
 B 5 -102.5 -92.5 -97.5 -87.5 {name=VSS dir=inout}
 L 4 -100 -90 -80 -90 {}
 T {VSS} -75 -96 0 0 0.2 0.2 {}
-B 5 -102.5 -72.5 -97.5 -67.5 {name=PG dir=in}
+B 5 -102.5 -72.5 -97.5 -67.5 {name=NG dir=in}
 L 4 -100 -70 -80 -70 {}
-T {PG} -75 -76 0 0 0.2 0.2 {}
+T {NG} -75 -76 0 0 0.2 0.2 {}
 B 5 -102.5 -52.5 -97.5 -47.5 {name=BUF dir=in}
 L 4 -100 -50 -80 -50 {}
 T {BUF} -75 -56 0 0 0.2 0.2 {}

@@ -45,17 +45,48 @@ Each entry is a failure met while designing, with its cause and fix. Figures nam
   its operating point found the zero state (VREF about 2 mV) while the transient started correctly. The
   check on the transient's end against the operating point caught it. Cause: at 0 C the leakage pull-up
   MLEAK is weaker than the solver's gmin. Fix: the `.nodeset` of ARM in the bench.
-- **Top transient stops at the gate closing.** At tt and fast the top bench stops with "timestep too small"
-  at 1216 us, where SEL_V closes the gate between the test buffer and the discharged 100 pF pad. At slow it
-  completes (VREF 0.851 V, copy ratio 9.75). Scratch runs narrowed it down: the stop also happens with
-  PWL sources in place of the controller, and goes away with the pad removed, with only the pad's secondary
-  protection diode removed, or with a stand-in test buffer. Removing tt, bv or rs from a copy of that diode
-  model also lets it pass, while reltol, trap, tmax, gmin, vntol, abstol, rshunt, trtol and chgtol did not
-  help. At fast the same event shows up as a time-reversal error in the Icarus shim. Not fixed yet, and the
-  rows stay in signoff/pending.
+- **Top transient stops at the gate closing.** At tt and fast the top bench stopped with "timestep too
+  small" at 1216 us, where SEL_V closes the gate between the test buffer and the discharged 100 pF pad.
+  Scratch runs narrowed it down to the kit's model of the pad's secondary diode (dantenna): removing tt,
+  bv or rs from a copy of that model let it pass. The design review of the first landing (finding F1)
+  traced it to a step of that model's current and charge at about 78 mV of reverse bias, which the pin
+  crossed as the gate charged it. At fast the same event showed up as a time-reversal error in the Icarus
+  shim. Fix: the pad stays the kit's; the top bench starts the pin at 0.5 V, above the step, with an
+  `.ic` and a comment on why, and runs at reltol 1e-4 (that bench only). The bench now ends at every
+  corner (top bench, tt, slow and fast).
 - **Test-buffer output off target with the gate open.** 100 us after EN_BUF, with SEL_V still open, the
   buffer output sat at 1.26 V against a VREF of 0.886 V (internal node d2 at 19 mV, top bench scratch run
-  at tt). Closing the gate then pulls TEST hard and VREF dips about 7 mV. Not fixed yet; listed.
+  at tt). Closing the gate then pulled TEST hard and VREF dipped about 7 mV. Cause (finding F2): while
+  off, the buffer's output pull-up held OUT at VDD, and its mirror node D2 floated, so the loop started
+  each enable from far off. Fix: MOU holds OUT at VSS and MDO holds D2 low while the buffer is off. The
+  buffer now comes within 1 mV of VREF about 50 us after EN_BUF, long before the gate closes (top bench
+  scratch run at slow). MDO also fixed an operating point that failed at slow and 3.6 V.
+- **Test modes disturbed the core.** Enabling the test buffer lifted VREF by 48 mV, disabling it dropped
+  VREF by 46 mV, and enabling the copy dropped IP from 13.5 to 1.1 nA (finding F3). Causes: the buffer's
+  input pair had its well on the switched tail, so the well's junction charge kicked VREF at each enable;
+  its tail and bias were eight and four long units on PG, whose gate charge kicked PG; and the copy was
+  a pMOS mirror on PG, whose switched gates loaded PG with its ten units' gate charge. Fixes: the input
+  pair's well is on VDD; the tail is one short device of 8 IP and the bias one of 4 IP, so PG sees far
+  less gate area; the copy is now ten nMOS units on the core's NG port, which the loop's diode-connected
+  M1 holds at low impedance, and it sinks its current from TEST. The worst shift of VREF over a mode's wait is now
+  -0.31 mV at tt and the test-bus reading is 0.14 mV from VREF (top bench, tt, 3.0 V).
+- **Test modes need a longer wait than SETTLE.** When SEL_I closes, VREFC dips about 10 mV and VREF about
+  1.4 mV, recovering over a few hundred microseconds (top bench scratch run at slow). Fix: the tester waits
+  37500 cycles of 50 MHz (750 us) in each mode before it reads; SETTLE in the controller is unchanged, as
+  it only orders the switches.
+- **Test-bus bench read the copy from a floating pad.** With the copy sinking current, the tester must hold
+  the pin in normal mode too, or the pin's leakage offsets the difference. Fix: the testbus bench holds
+  the pad at 1.0 V through 100 ohm for the normal-mode and copy operating points, and reads the buffered
+  VREF through 1 Gohm.
+- **Buffered-mode operating point failed at tt.** After the buffer's repairs, 2 of the 60 mismatch
+  runs at tt (2.5 V sample 15, 3.6 V sample 1) lost their buffered-mode operating point: Newton,
+  gmin and source stepping failed from the guess of the off buffer, and the fallback transient stopped
+  where the pad's diode model steps (whole `signoff run`, testbus). Fix: the testbus bench's `.nodeset`
+  also starts the buffer's nodes and the pin near the enabled state. All 30 samples now give a figure
+  at tt and fast at both supplies (testbus bench, 30 samples, each corner). At slow and 3.6 V, 8 of 30
+  samples still reach one mode's operating point only through the fallback (finding F7). Scratch runs
+  over those samples with other solver settings (vntol 1 uV or 10 uV, gmin 1e-15, rshunt 1e12 or 1e14,
+  itl1 2000, pivtol) moved the failures between samples without removing them, so none was kept.
 - **pMOS length beyond the model range.** The pMOS units are 20 um long, while the kit states model
   validity up to 10 um. A series pair of 10 um devices gave the same line figure within 4% in a scratch
   run. The units stay at 20 um for now.
