@@ -93,8 +93,7 @@ Each entry is a failure met while designing, with its cause and fix. Figures nam
 
 ## Run time
 
-On a clean clone with an empty HOME, `.ci/run` took 3 min 29 s of wall time on 8 cores (19 min of CPU),
-of which the spec check of `signoff run signoff/wavzero.toml` took 202 s. Its longest single run was the
-top bench at slow, about 54 s (the time from each run's deck to its log). An earlier whole run on the
-work tree took 18 min 54 s, because the top bench at fast then ran into its 15-minute limit instead of
-stopping early. The limit is now 8 minutes.
+On a clean clone with an empty HOME, `.ci/run` took 3 min 23 s of wall time on 8 cores (23 min of CPU),
+of which the spec check of `signoff run signoff/wavzero.toml` took 194 s. Its longest single runs were
+the top bench at slow, about 63 s each (the time from each run's deck to its log), now that the tester
+waits 750 us in each mode. pytest: 29 passed.
