@@ -62,8 +62,9 @@ set drive = "$&high"
 optran 1 1 1 1u 5m 0
 
 * NORMAL MODE
-* The pin is held here, because with a floating pin the first operating point fails at slow
-* and 3.6 V on some mismatch samples.
+* The pin is held here as in loop-current mode, so that the pad's leakage at 1.0 V cancels in
+* the difference of the two currents. A floating pin also made this operating point fail at
+* slow and 3.6 V on some mismatch samples.
 op
 set vref_normal = "$curplot$at_vref"
 set vrefc_normal = "$curplot$at_vrefc"

@@ -58,10 +58,11 @@ vprobe_bias probe_bias 0 pwl(0 0 10u 1.0)
 + rise_delay=1n fall_delay=1n)
 vosc_ctl osc_ctl 0 0
 aosc osc_ctl clk_free tester_osc
+.param lead=0.985u burst=114u
 vclk_en clk_en_src 0 pwl(0 0
-+ {t_vref-0.985u} 0 {t_vref-0.983u} {vddd} {t_vref+113.015u} {vddd} {t_vref+113.017u} 0
-+ {t_imir-0.985u} 0 {t_imir-0.983u} {vddd} {t_imir+113.015u} {vddd} {t_imir+113.017u} 0
-+ {t_back-0.985u} 0 {t_back-0.983u} {vddd} {t_back+113.015u} {vddd} {t_back+113.017u} 0)
++ {t_vref-lead} 0 {t_vref-lead+2n} {vddd} {t_vref-lead+burst} {vddd} {t_vref-lead+burst+2n} 0
++ {t_imir-lead} 0 {t_imir-lead+2n} {vddd} {t_imir-lead+burst} {vddd} {t_imir-lead+burst+2n} 0
++ {t_back-lead} 0 {t_back-lead+2n} {vddd} {t_back-lead+burst} {vddd} {t_back-lead+burst+2n} 0)
 rclk_en clk_en_src clk_en 50
 cclk_en clk_en 0 1p
 .model clock_gate d_and(rise_delay=0.5n fall_delay=0.5n)
@@ -114,16 +115,10 @@ tran 1u $&t_end 0 0.2u
 
 * A failed measure keeps the value it had, so each starts from a mark that is tested.
 let mark = -1e30
-let idd_late = mark
-let vdd_end = mark
-let vref_normal = mark
-let vref_buffered = mark
-let test_buffered = mark
-let vref_copy = mark
-let itest_copy = mark
-let ip = mark
-let vref_end = mark
-let itest_normal = mark
+set measures = ( idd_late vdd_end vref_normal vref_buffered test_buffered vref_copy itest_copy ip vref_end itest_normal )
+foreach m $measures
+  let $m = mark
+end
 
 let before_vref = t_vref - 20u
 let before_imir = t_imir - 20u
@@ -144,40 +139,17 @@ meas tran itest_normal avg i(vforce) from=$&before_end to=$&t_end
 let failed = 0
 let t_last = time[length(time) - 1]
 if t_last < t_end - 1n
+  echo "top: the transient ended early"
   let failed = 1
 end
-if idd_late = mark
-  let failed = 1
-end
-if vdd_end = mark
-  let failed = 1
-end
-if vref_normal = mark
-  let failed = 1
-end
-if vref_buffered = mark
-  let failed = 1
-end
-if test_buffered = mark
-  let failed = 1
-end
-if vref_copy = mark
-  let failed = 1
-end
-if itest_copy = mark
-  let failed = 1
-end
-if ip = mark
-  let failed = 1
-end
-if vref_end = mark
-  let failed = 1
-end
-if itest_normal = mark
-  let failed = 1
+foreach m $measures
+  if $m = mark
+    echo "top: measure $m failed"
+    let failed = 1
+  end
 end
 if failed = 1
-  echo "top: a measure failed"
+  echo "top: no figures"
   quit 1
 end
 if ip < 1n

@@ -146,8 +146,8 @@ serious it is, what was changed, and the run that covers it. Figures quoted here
        the tail switches. The buffer's tail and bias come from two short devices on PG, so their
        channel charge is about a hundredth of eight long units'. The copy is ten nMOS units of M1
        on NG whose drain is clamped to VSS when off, so nothing on PG or NG switches until SEL_I
-       closes. What remains (under 1.5 mV on VREF, decaying with the filter) is covered by the
-       tester's wait of 37500 cycles at 50 MHz in each mode.
+       closes. What remains (VREF moves 1.8 mV at tt when SEL_I closes, from the copy's drain
+       swing on NG) is covered by the tester's wait of 37500 cycles at 50 MHz in each mode.
      - Row vref_mode_shift (VREF at the end of each mode's wait minus VREF before that mode, within
        1 mV) from the top bench at every corner.
    * - F4

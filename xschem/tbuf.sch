@@ -11,13 +11,13 @@ C {devices/ipin.sym} -100 -210 0 0 {name=p4 lab=INP}
 C {devices/opin.sym} -100 -180 0 0 {name=p5 lab=OUT}
 C {devices/ipin.sym} -100 -150 0 0 {name=p6 lab=EN}
 C {devices/ipin.sym} -100 -120 0 0 {name=p7 lab=ENB}
-T {TAIL, 8 IP} 200 -200 0 0 0.2 0.2 {}
+T {TAIL, 6 IP} 200 -200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 0 0 0 {name=MT1 l=2u w=0.96u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 -30 0 1 {name=l1 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l2 sig_type=std_logic lab=PG}
 C {devices/lab_pin.sym} 220 30 0 1 {name=l3 sig_type=std_logic lab=TU}
 C {devices/lab_pin.sym} 220 0 0 1 {name=l4 sig_type=std_logic lab=VDD}
-T {8 IP, short L keeps PG still} 140 45 0 0 0.2 0.2 {}
+T {6 IP at tt, short L keeps PG still} 140 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2280 0 0 0 {name=MTS l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2300 -30 0 1 {name=l33 sig_type=std_logic lab=TU}
 C {devices/lab_pin.sym} 2260 0 0 0 {name=l34 sig_type=std_logic lab=ENB}
@@ -96,7 +96,7 @@ C {devices/lab_pin.sym} 220 450 0 1 {name=l75 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 180 480 0 0 {name=l76 sig_type=std_logic lab=PG}
 C {devices/lab_pin.sym} 220 510 0 1 {name=l77 sig_type=std_logic lab=BU}
 C {devices/lab_pin.sym} 220 480 0 1 {name=l78 sig_type=std_logic lab=VDD}
-T {4 IP, short L keeps PG still} 140 525 0 0 0.2 0.2 {}
+T {3.7 IP at tt, short L keeps PG still} 140 525 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1240 480 0 0 {name=MBS l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1260 450 0 1 {name=l91 sig_type=std_logic lab=BU}
 C {devices/lab_pin.sym} 1220 480 0 0 {name=l92 sig_type=std_logic lab=ENB}

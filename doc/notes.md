@@ -66,14 +66,19 @@ Each entry is a failure met while designing, with its cause and fix. Figures nam
   input pair had its well on the switched tail, so the well's junction charge kicked VREF at each enable;
   its tail and bias were eight and four long units on PG, whose gate charge kicked PG; and the copy was
   a pMOS mirror on PG, whose switched gates loaded PG with its ten units' gate charge. Fixes: the input
-  pair's well is on VDD; the tail is one short device of 8 IP and the bias one of 4 IP, so PG sees far
-  less gate area; the copy is now ten nMOS units on the core's NG port, which the loop's diode-connected
-  M1 holds at low impedance, and it sinks its current from TEST. The worst shift of VREF over a mode's wait is now
-  -0.31 mV at tt and the test-bus reading is 0.14 mV from VREF (top bench, tt, 3.0 V).
-- **Test modes need a longer wait than SETTLE.** When SEL_I closes, VREFC dips about 10 mV and VREF about
-  1.4 mV, recovering over a few hundred microseconds (top bench scratch run at slow). Fix: the tester waits
-  37500 cycles of 50 MHz (750 us) in each mode before it reads; SETTLE in the controller is unchanged, as
-  it only orders the switches.
+  pair's well is on VDD; the tail is one short device of 6 IP and the bias one of 3.7 IP (buffered-mode
+  operating point, testbus bench at tt), so PG sees far less gate area; the copy is now ten M1 units
+  whose gates stay on the core's NG port, so that no gate switches, and it sinks its current from TEST.
+  The worst shift of VREF over a mode's wait is now -0.31 mV at tt and the test-bus reading is 0.14 mV
+  from VREF (top bench, tt, 3.0 V).
+- **Test modes need a longer wait than SETTLE.** The copy's drains still swing by the pin voltage when
+  SEL_I closes and opens, and their gate-drain charge kicks NG by about 8 mV, which the loop's diode M1
+  at 13 nA takes time to absorb. At tt VREFC dips 17 mV and VREF 1.8 mV when SEL_I closes, and VREFC
+  rises 18 mV and VREF 1.2 mV when it opens; VREF is within 0.1 mV of its value at the end of each wait
+  from 530 to 640 us after each mode change (waveform of the top bench's deck, tt, 3.0 V, run by hand
+  with its nodes written out). Fix: the tester waits 37500 cycles of 50 MHz (750 us) in each mode before
+  it reads; SETTLE in the controller is unchanged, as it only orders the switches. Not fixed at the
+  cause: a cascode that held the copy's drains still would need a bias of its own.
 - **Test-bus bench read the copy from a floating pad.** With the copy sinking current, the tester must hold
   the pin in normal mode too, or the pin's leakage offsets the difference. Fix: the testbus bench holds
   the pad at 1.0 V through 100 ohm for the normal-mode and copy operating points, and reads the buffered
