@@ -98,7 +98,7 @@ Each entry is a failure met while designing, with its cause and fix. Figures nam
 
 ## Run time
 
-On a clean clone with an empty HOME, `.ci/run` took 3 min 23 s of wall time on 8 cores (23 min of CPU),
-of which the spec check of `signoff run signoff/wavzero.toml` took 194 s. Its longest single runs were
+On a clean clone with an empty HOME, `.ci/run` took 3 min 32 s of wall time on 8 cores (25 min of CPU),
+of which the spec check of `signoff run signoff/wavzero.toml` took 207 s. Its longest single runs were
 the top bench at slow, about 63 s each (the time from each run's deck to its log), now that the tester
 waits 750 us in each mode. pytest: 29 passed.
