@@ -10,14 +10,14 @@ C {devices/iopin.sym} -100 -240 0 0 {name=p3 lab=PG}
 C {devices/iopin.sym} -100 -210 0 0 {name=p4 lab=NG}
 C {devices/ipin.sym} -100 -180 0 0 {name=p5 lab=VREFC}
 T {PMOS MIRROR} 200 -200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 0 0 0 {name=MP1 l=20u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 220 30 0 1 {name=l1 sig_type=std_logic lab=NG}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 0 0 0 {name=MP1a l=10u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 220 30 0 1 {name=l1 sig_type=std_logic lab=MP1S}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l2 sig_type=std_logic lab=PG}
 C {devices/lab_pin.sym} 220 -30 0 1 {name=l3 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 220 0 0 1 {name=l4 sig_type=std_logic lab=VDD}
-T {unit, L 20u for line rejection} 140 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 460 0 0 0 {name=MP2 l=20u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 480 30 0 1 {name=l5 sig_type=std_logic lab=PG}
+T {unit, two L 10u in series for line rejection} 140 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 460 0 0 0 {name=MP2a l=10u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 480 30 0 1 {name=l5 sig_type=std_logic lab=MP2S}
 C {devices/lab_pin.sym} 440 0 0 0 {name=l6 sig_type=std_logic lab=PG}
 C {devices/lab_pin.sym} 480 -30 0 1 {name=l7 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 480 0 0 1 {name=l8 sig_type=std_logic lab=VDD}
@@ -105,3 +105,14 @@ C {devices/capa.sym} 460 640 0 0 {name=CW2 m=1 value=20f footprint=1206 device="
 C {devices/lab_pin.sym} 460 610 0 1 {name=l67 sig_type=std_logic lab=NG}
 C {devices/lab_pin.sym} 460 670 0 1 {name=l68 sig_type=std_logic lab=VSS}
 T {estimated wire load} 400 685 0 0 0.2 0.2 {}
+T {LOWER HALVES OF THE PMOS STRINGS} 200 1000 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 1100 0 0 {name=MP1b l=10u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 220 1130 0 1 {name=ls1d sig_type=std_logic lab=NG}
+C {devices/lab_pin.sym} 180 1100 0 0 {name=ls1g sig_type=std_logic lab=PG}
+C {devices/lab_pin.sym} 220 1070 0 1 {name=ls1s sig_type=std_logic lab=MP1S}
+C {devices/lab_pin.sym} 220 1100 0 1 {name=ls1b sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 460 1100 0 0 {name=MP2b l=10u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 480 1130 0 1 {name=ls2d sig_type=std_logic lab=PG}
+C {devices/lab_pin.sym} 440 1100 0 0 {name=ls2g sig_type=std_logic lab=PG}
+C {devices/lab_pin.sym} 480 1070 0 1 {name=ls2s sig_type=std_logic lab=MP2S}
+C {devices/lab_pin.sym} 480 1100 0 1 {name=ls2b sig_type=std_logic lab=VDD}

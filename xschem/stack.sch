@@ -10,14 +10,14 @@ C {devices/ipin.sym} -100 -240 0 0 {name=p3 lab=PG}
 C {devices/ipin.sym} -100 -210 0 0 {name=p4 lab=NG}
 C {devices/opin.sym} -100 -180 0 0 {name=p5 lab=VREFC}
 T {DIODE M4, 2 IP} 200 -200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 0 0 0 {name=MP4a l=20u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 220 30 0 1 {name=l1 sig_type=std_logic lab=A}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 0 0 0 {name=MP4a1 l=10u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 220 30 0 1 {name=l1 sig_type=std_logic lab=MP4AS}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l2 sig_type=std_logic lab=PG}
 C {devices/lab_pin.sym} 220 -30 0 1 {name=l3 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 220 0 0 1 {name=l4 sig_type=std_logic lab=VDD}
 T {loop unit} 140 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 460 0 0 0 {name=MP4b l=20u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 480 30 0 1 {name=l5 sig_type=std_logic lab=A}
+C {sg13g2_pr/sg13_hv_pmos.sym} 460 0 0 0 {name=MP4b1 l=10u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 480 30 0 1 {name=l5 sig_type=std_logic lab=MP4BS}
 C {devices/lab_pin.sym} 440 0 0 0 {name=l6 sig_type=std_logic lab=PG}
 C {devices/lab_pin.sym} 480 -30 0 1 {name=l7 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 480 0 0 1 {name=l8 sig_type=std_logic lab=VDD}
@@ -40,13 +40,13 @@ C {devices/lab_pin.sym} 440 160 0 0 {name=l18 sig_type=std_logic lab=B}
 C {devices/lab_pin.sym} 480 190 0 1 {name=l19 sig_type=std_logic lab=D3}
 C {devices/lab_pin.sym} 480 160 0 1 {name=l20 sig_type=std_logic lab=VSS}
 T {cascode from B: M3 drain off VDD} 400 205 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 720 160 0 0 {name=MP6a l=20u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 740 190 0 1 {name=l21 sig_type=std_logic lab=B}
+C {sg13g2_pr/sg13_hv_pmos.sym} 720 160 0 0 {name=MP6a1 l=10u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 740 190 0 1 {name=l21 sig_type=std_logic lab=MP6AS}
 C {devices/lab_pin.sym} 700 160 0 0 {name=l22 sig_type=std_logic lab=PG}
 C {devices/lab_pin.sym} 740 130 0 1 {name=l23 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 740 160 0 1 {name=l24 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 980 160 0 0 {name=MP6b l=20u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1000 190 0 1 {name=l25 sig_type=std_logic lab=B}
+C {sg13g2_pr/sg13_hv_pmos.sym} 980 160 0 0 {name=MP6b1 l=10u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1000 190 0 1 {name=l25 sig_type=std_logic lab=MP6BS}
 C {devices/lab_pin.sym} 960 160 0 0 {name=l26 sig_type=std_logic lab=PG}
 C {devices/lab_pin.sym} 1000 130 0 1 {name=l27 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1000 160 0 1 {name=l28 sig_type=std_logic lab=VDD}
@@ -84,19 +84,19 @@ C {devices/lab_pin.sym} 480 450 0 1 {name=l49 sig_type=std_logic lab=D5}
 C {devices/lab_pin.sym} 440 480 0 0 {name=l50 sig_type=std_logic lab=B}
 C {devices/lab_pin.sym} 480 510 0 1 {name=l51 sig_type=std_logic lab=S2}
 C {devices/lab_pin.sym} 480 480 0 1 {name=l52 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 720 480 0 0 {name=MC5 l=2u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 480 0 0 {name=MC5 l=2u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 740 450 0 1 {name=l53 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 700 480 0 0 {name=l54 sig_type=std_logic lab=VREFC}
 C {devices/lab_pin.sym} 740 510 0 1 {name=l55 sig_type=std_logic lab=D5}
 C {devices/lab_pin.sym} 740 480 0 1 {name=l56 sig_type=std_logic lab=VSS}
-T {cascode from VREFC} 660 525 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 980 480 0 0 {name=MP7a l=20u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1000 510 0 1 {name=l57 sig_type=std_logic lab=VREFC}
+T {cascode from VREFC, two fingers} 660 525 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 980 480 0 0 {name=MP7a1 l=10u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1000 510 0 1 {name=l57 sig_type=std_logic lab=MP7AS}
 C {devices/lab_pin.sym} 960 480 0 0 {name=l58 sig_type=std_logic lab=PG}
 C {devices/lab_pin.sym} 1000 450 0 1 {name=l59 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1000 480 0 1 {name=l60 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1240 480 0 0 {name=MP7b l=20u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1260 510 0 1 {name=l61 sig_type=std_logic lab=VREFC}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1240 480 0 0 {name=MP7b1 l=10u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1260 510 0 1 {name=l61 sig_type=std_logic lab=MP7BS}
 C {devices/lab_pin.sym} 1220 480 0 0 {name=l62 sig_type=std_logic lab=PG}
 C {devices/lab_pin.sym} 1260 450 0 1 {name=l63 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1260 480 0 1 {name=l64 sig_type=std_logic lab=VDD}
@@ -137,3 +137,34 @@ C {devices/lab_pin.sym} 980 830 0 1 {name=l88 sig_type=std_logic lab=VSS}
 C {devices/capa.sym} 1240 800 0 0 {name=CW5 m=1 value=10f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 1240 770 0 1 {name=l89 sig_type=std_logic lab=VREFC}
 C {devices/lab_pin.sym} 1240 830 0 1 {name=l90 sig_type=std_logic lab=VSS}
+T {LOWER HALVES OF THE PMOS STRINGS} 200 1000 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 1100 0 0 {name=MP4a2 l=10u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 220 1130 0 1 {name=ls1d sig_type=std_logic lab=A}
+C {devices/lab_pin.sym} 180 1100 0 0 {name=ls1g sig_type=std_logic lab=PG}
+C {devices/lab_pin.sym} 220 1070 0 1 {name=ls1s sig_type=std_logic lab=MP4AS}
+C {devices/lab_pin.sym} 220 1100 0 1 {name=ls1b sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 460 1100 0 0 {name=MP4b2 l=10u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 480 1130 0 1 {name=ls2d sig_type=std_logic lab=A}
+C {devices/lab_pin.sym} 440 1100 0 0 {name=ls2g sig_type=std_logic lab=PG}
+C {devices/lab_pin.sym} 480 1070 0 1 {name=ls2s sig_type=std_logic lab=MP4BS}
+C {devices/lab_pin.sym} 480 1100 0 1 {name=ls2b sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 720 1100 0 0 {name=MP6a2 l=10u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 740 1130 0 1 {name=ls3d sig_type=std_logic lab=B}
+C {devices/lab_pin.sym} 700 1100 0 0 {name=ls3g sig_type=std_logic lab=PG}
+C {devices/lab_pin.sym} 740 1070 0 1 {name=ls3s sig_type=std_logic lab=MP6AS}
+C {devices/lab_pin.sym} 740 1100 0 1 {name=ls3b sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 980 1100 0 0 {name=MP6b2 l=10u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1000 1130 0 1 {name=ls4d sig_type=std_logic lab=B}
+C {devices/lab_pin.sym} 960 1100 0 0 {name=ls4g sig_type=std_logic lab=PG}
+C {devices/lab_pin.sym} 1000 1070 0 1 {name=ls4s sig_type=std_logic lab=MP6BS}
+C {devices/lab_pin.sym} 1000 1100 0 1 {name=ls4b sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1240 1100 0 0 {name=MP7a2 l=10u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1260 1130 0 1 {name=ls5d sig_type=std_logic lab=VREFC}
+C {devices/lab_pin.sym} 1220 1100 0 0 {name=ls5g sig_type=std_logic lab=PG}
+C {devices/lab_pin.sym} 1260 1070 0 1 {name=ls5s sig_type=std_logic lab=MP7AS}
+C {devices/lab_pin.sym} 1260 1100 0 1 {name=ls5b sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 1100 0 0 {name=MP7b2 l=10u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1520 1130 0 1 {name=ls6d sig_type=std_logic lab=VREFC}
+C {devices/lab_pin.sym} 1480 1100 0 0 {name=ls6g sig_type=std_logic lab=PG}
+C {devices/lab_pin.sym} 1520 1070 0 1 {name=ls6s sig_type=std_logic lab=MP7BS}
+C {devices/lab_pin.sym} 1520 1100 0 1 {name=ls6b sig_type=std_logic lab=VDD}
