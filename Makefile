@@ -13,8 +13,10 @@ netlists: $(NETLISTS)
 
 # xschem exits 1 with no netlist when HOME has no .xschem folder, and
 # loses its undo files when many runs start at once, so both are set here.
+# The core's schematic finds its five blocks' symbols through the user path.
 build/xschem/%.spice: xschem/%.sch
 	@mkdir -p $(HOME)/.xschem build/xschem
+	XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/xschem \
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o build/xschem $<

@@ -42,8 +42,8 @@ cpb pad_b 0 100p
 .control
 set num_threads=1
 save i(vdda) i(vddb) v(xa.en_buf_h) v(xa.sel_v_h) v(xa.en_imir_h) v(xa.sel_i_h) v(xb.en_buf_h) v(xb.sel_v_h) v(xb.en_imir_h) v(xb.sel_i_h)
-save @n.xa.xcore.xloop.xmp1.nsg13_hv_pmos[ids] @n.xa.xcore.xloop.xmp2.nsg13_hv_pmos[ids]
-save @n.xa.xcore.xstack.xmp4a.nsg13_hv_pmos[ids] @n.xa.xcore.xstack.xmp4b.nsg13_hv_pmos[ids] @n.xa.xcore.xstack.xmp6a.nsg13_hv_pmos[ids] @n.xa.xcore.xstack.xmp6b.nsg13_hv_pmos[ids] @n.xa.xcore.xstack.xmp7a.nsg13_hv_pmos[ids] @n.xa.xcore.xstack.xmp7b.nsg13_hv_pmos[ids] @n.xa.xcore.xstack.xmc3.nsg13_hv_nmos[ids] @n.xa.xcore.xstack.xmc5.nsg13_hv_nmos[ids]
+save @n.xa.xcore.xloop.xmp1a.nsg13_hv_pmos[ids] @n.xa.xcore.xloop.xmp2a.nsg13_hv_pmos[ids]
+save @n.xa.xcore.xstack.xmp4a1.nsg13_hv_pmos[ids] @n.xa.xcore.xstack.xmp4b1.nsg13_hv_pmos[ids] @n.xa.xcore.xstack.xmp6a1.nsg13_hv_pmos[ids] @n.xa.xcore.xstack.xmp6b1.nsg13_hv_pmos[ids] @n.xa.xcore.xstack.xmp7a1.nsg13_hv_pmos[ids] @n.xa.xcore.xstack.xmp7b1.nsg13_hv_pmos[ids] @n.xa.xcore.xstack.xmc3.nsg13_hv_nmos[ids] @n.xa.xcore.xstack.xmc5.nsg13_hv_nmos[ids]
 save @n.xa.xcore.xstart.xmleak.nsg13_hv_pmos[ids]
 save @n.xa.xcore.xpre.xmtc.nsg13_hv_pmos[ids] @n.xa.xcore.xpre.xmi1p.nsg13_hv_pmos[ids] @n.xa.xcore.xpre.xmi2p.nsg13_hv_pmos[ids] @n.xa.xcore.xpre.xmi3p.nsg13_hv_pmos[ids] @n.xa.xcore.xpre.xmpl1.nsg13_hv_pmos[ids] @n.xa.xcore.xpre.xmpl2.nsg13_hv_pmos[ids] @n.xa.xcore.xpre.xmoff1.nsg13_hv_pmos[ids] @n.xa.xcore.xpre.xmoff2.nsg13_hv_pmos[ids]
 tran 1u 1.5m
@@ -69,11 +69,11 @@ echo "idd_vddd_off_na = $&idd_off"
 echo "shifter_out_max_v = $&lsmax"
 
 * BRANCH CURRENTS OF COPY A, FROM ITS DEVICES ON VDD, OVER THE SAME WINDOW
-let i_loop = abs(@n.xa.xcore.xloop.xmp1.nsg13_hv_pmos[ids]) + abs(@n.xa.xcore.xloop.xmp2.nsg13_hv_pmos[ids])
+let i_loop = abs(@n.xa.xcore.xloop.xmp1a.nsg13_hv_pmos[ids]) + abs(@n.xa.xcore.xloop.xmp2a.nsg13_hv_pmos[ids])
 meas tran a_loop avg i_loop from=1.4m to=1.5m
 let loop_na = a_loop * 1e9
 echo "loop_na = $&loop_na"
-let i_stack = abs(@n.xa.xcore.xstack.xmp4a.nsg13_hv_pmos[ids]) + abs(@n.xa.xcore.xstack.xmp4b.nsg13_hv_pmos[ids]) + abs(@n.xa.xcore.xstack.xmp6a.nsg13_hv_pmos[ids]) + abs(@n.xa.xcore.xstack.xmp6b.nsg13_hv_pmos[ids]) + abs(@n.xa.xcore.xstack.xmp7a.nsg13_hv_pmos[ids]) + abs(@n.xa.xcore.xstack.xmp7b.nsg13_hv_pmos[ids]) + abs(@n.xa.xcore.xstack.xmc3.nsg13_hv_nmos[ids]) + abs(@n.xa.xcore.xstack.xmc5.nsg13_hv_nmos[ids])
+let i_stack = abs(@n.xa.xcore.xstack.xmp4a1.nsg13_hv_pmos[ids]) + abs(@n.xa.xcore.xstack.xmp4b1.nsg13_hv_pmos[ids]) + abs(@n.xa.xcore.xstack.xmp6a1.nsg13_hv_pmos[ids]) + abs(@n.xa.xcore.xstack.xmp6b1.nsg13_hv_pmos[ids]) + abs(@n.xa.xcore.xstack.xmp7a1.nsg13_hv_pmos[ids]) + abs(@n.xa.xcore.xstack.xmp7b1.nsg13_hv_pmos[ids]) + abs(@n.xa.xcore.xstack.xmc3.nsg13_hv_nmos[ids]) + abs(@n.xa.xcore.xstack.xmc5.nsg13_hv_nmos[ids])
 meas tran a_stack avg i_stack from=1.4m to=1.5m
 let stack_na = a_stack * 1e9
 echo "stack_na = $&stack_na"

@@ -1,5 +1,4 @@
 * Wavzero line: VREF over a 1.8 to 3.6 V supply sweep
-.include $ROOT/spice/wavzero_core.spice
 
 vdd vdd 0 {vdd}
 xdut vdd 0 vref vrefc pg ng wavzero_core

@@ -1,5 +1,4 @@
 * Wavzero noise: VREF noise 1 kHz to 10 MHz and the filter pole
-.include $ROOT/spice/wavzero_core.spice
 
 vdd vdd 0 {vdd}
 xdut vdd 0 vref vrefc pg ng wavzero_core

@@ -1,5 +1,4 @@
 * Wavzero startup: VREF settling from 0 V, then a brown-out to 1.0 V
-.include $ROOT/spice/wavzero_core.spice
 
 .param ramp=1e-5
 .csparam ramp_s={ramp}

@@ -1,5 +1,4 @@
 * Wavzero tc: VREF over 0 to 70 C, box method
-.include $ROOT/spice/wavzero_core.spice
 
 vdd vdd 0 {vdd}
 xdut vdd 0 vref vrefc pg ng wavzero_core

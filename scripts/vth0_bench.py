@@ -74,18 +74,10 @@ def device_geometry(netlist_path, cell="stack", device="xm4"):
     raise BenchError(f"no device {device.upper()} in subcircuit {cell} of {netlist_path}")
 
 
-def check_core_cells(netlist_path, core_path):
-    defined = set(subcircuits(Path(netlist_path).read_text()))
-    core = subcircuits(core_path.read_text())
-    if "wavzero_core" not in core:
-        raise BenchError(f"{core_path} has no subcircuit wavzero_core")
-    defined |= set(core)
-    used = {[word for word in line.split() if "=" not in word][-1].lower()
-            for line in core["wavzero_core"] if line[0] in "xX"}
-    missing = sorted(used - defined)
-    if missing:
-        raise BenchError(f"wavzero_core needs {' '.join(missing)}, which {netlist_path} lacks "
-                         "(the bench's cell list must name every cell of the core)")
+def check_core(netlist_path):
+    if "wavzero_core" not in subcircuits(Path(netlist_path).read_text()):
+        raise BenchError(f"{netlist_path} has no subcircuit wavzero_core "
+                         "(the bench's cell must be the core)")
 
 
 # NGSPICE
@@ -169,11 +161,10 @@ def sweep_csv(folder):
 
 # CORE OPERATING POINT
 
-def core_deck(header, netlist, core_path):
+def core_deck(header, netlist):
     return f"""vth0 operating point of wavzero_core
 .include {header}
 .include {netlist}
-.include {core_path}
 xcore vdd 0 vref vrefc pg ng wavzero_core
 vdd vdd 0 {{vdd}}
 cref vref 0 {VREF_LOAD}
@@ -218,10 +209,8 @@ def main():
         netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
     except KeyError as error:
         raise SystemExit(f"vth0_bench: {error.args[0]} is not set, run under signoff") from None
-    core_path = (Path.cwd() / "spice" / "wavzero_core.spice").resolve()
-
     try:
-        for path in (header, netlist, core_path):
+        for path in (header, netlist):
             if not path.is_file():
                 raise BenchError(f"no file {path}")
         geometry = device_geometry(netlist)
@@ -235,8 +224,8 @@ def main():
             print(f"{temp:6.1f}  {vth:.6f}")
         print(f"fit residual {result.residual_rms_v * 1e3:.3f} mV rms")
 
-        check_core_cells(netlist, core_path)
-        vref = parse_vref(run_ngspice(folder, "vth0_core", core_deck(header, netlist, core_path)))
+        check_core(netlist)
+        vref = parse_vref(run_ngspice(folder, "vth0_core", core_deck(header, netlist)))
     except (BenchError, vth0.SweepError, OSError) as error:
         raise SystemExit(f"vth0_bench: {error}") from None
 

@@ -1,7 +1,5 @@
 * Wavzero: core, test buffer, test mux and the four control level shifters
 
-.include wavzero_core.spice
-
 .subckt wavzero VDD VSS VDDD VREF TEST EN_BUF SEL_V EN_IMIR SEL_I
 xcore VDD VSS VREF VREFC PG NG wavzero_core
 
