@@ -5,13 +5,21 @@ Input is one CSV file with the header line temp_c,vgs_v,vds_v,id_a and one
 row for each point. The rows of one temperature form one sweep of VGS at a
 fixed small VDS, in either direction.
 
-VTH at each temperature is the maximum-transconductance linear extrapolation
-at low VDS, VTH = VGS(gm max) - ID/gm max - VDS/2, the usual strong-inversion
-threshold. A constant-current criterion would instead fold eta VT ln(I/(K I0))
-into VTH and tilt its slope. The reference's law ID = K I0 exp((VGS - VTH)/(eta VT))
-defines its VTH through I0, which this extrapolation does not measure, so the two
-can differ by a near-constant offset. VTH(T) = VTH0 - kappa T
-is then fitted by least squares over absolute temperature.
+The threshold that the reference technique uses is that of its subthreshold
+law, ID = K I0 exp((VGS - VTH)/(eta VT)) with I0 = mu Cox (eta - 1) VT^2
+("A threshold-voltage-referenced CMOS voltage reference and its application
+to process-variation compensation", title in translation, Section 2). At each temperature a line is fitted to ln ID against VGS in weak
+inversion, which gives eta, and VTH is where that line reaches
+K mu Cox (eta - 1) VT^2. mu Cox comes from the largest transconductance of
+the same low-VDS sweep, where ID = K mu Cox (VGS - VTH) VDS, so K mu Cox is
+gm max / VDS and W/L is not needed. ID is divided by 1 - exp(-VDS/VT) to give
+the saturated weak-inversion current that the law describes.
+
+The maximum-transconductance extrapolation, VGS(gm max) - ID/gm max - VDS/2,
+is kept beside it. It lies well above the subthreshold-law VTH and has a
+steeper slope, so it is not the technique's VTH0.
+
+VTH(T) = VTH0 - kappa T is fitted by least squares over absolute temperature.
 """
 
 import argparse
@@ -25,6 +33,9 @@ KELVIN = 273.15
 COLUMNS = ("temp_c", "vgs_v", "vds_v", "id_a")
 MIN_POINTS = 5
 MAX_VDS = 0.2  # above this the channel is no longer near-uniform at threshold
+BOLTZMANN_OVER_Q = 8.617333262e-5  # V/K
+WEAK_SLOPE_SHARE = 0.95  # weak inversion: ln ID rises at least this share of its steepest
+MIN_WEAK_DECADES = 2.0
 
 
 class SweepError(ValueError):
@@ -37,6 +48,25 @@ class Sweep:
     vgs_v: np.ndarray
     id_a: np.ndarray
     vds_v: float
+
+
+@dataclass
+class WeakInversion:
+    vth_v: float
+    eta: float
+    k_mu_cox_a_per_v2: float
+    window_v: tuple
+
+
+@dataclass
+class SubthresholdResult:
+    vth0_v: float
+    kappa_v_per_k: float
+    temps_c: np.ndarray
+    vth_v: np.ndarray
+    eta: np.ndarray
+    k_mu_cox_a_per_v2: np.ndarray
+    residual_rms_v: float
 
 
 @dataclass
@@ -98,8 +128,7 @@ def read_sweeps(path):
 
 # EXTRACTION
 
-def threshold(vgs_v, id_a, vds_v, label="sweep"):
-    """VTH of one sweep by the maximum-transconductance extrapolation."""
+def ordered_sweep(vgs_v, id_a, vds_v, label):
     vgs = np.asarray(vgs_v, dtype=float)
     current = np.asarray(id_a, dtype=float)
     if vgs.shape != current.shape or vgs.ndim != 1:
@@ -114,7 +143,10 @@ def threshold(vgs_v, id_a, vds_v, label="sweep"):
         vgs, current = vgs[::-1], current[::-1]
     elif not np.all(steps > 0):
         raise SweepError(f"{label}: VGS is not strictly monotonic")
+    return vgs, current
 
+
+def transconductance_peak(vgs, current, label):
     gm = np.gradient(current, vgs)
     peak = int(np.argmax(gm))
     if gm[peak] <= 0:
@@ -122,10 +154,56 @@ def threshold(vgs_v, id_a, vds_v, label="sweep"):
     if peak in (0, vgs.size - 1):
         raise SweepError(f"{label}: transconductance peaks at the sweep's end ({vgs[peak]:.4g} V), "
                          "so the sweep does not reach past its maximum")
+    return gm, peak
+
+
+def threshold(vgs_v, id_a, vds_v, label="sweep"):
+    """VTH of one sweep by the maximum-transconductance extrapolation."""
+    vgs, current = ordered_sweep(vgs_v, id_a, vds_v, label)
+    gm, peak = transconductance_peak(vgs, current, label)
 
     # The tangent's intercept is stationary at the gm peak, so the grid point
     # nearest it needs no interpolation.
     return vgs[peak] - current[peak] / gm[peak] - vds_v / 2
+
+
+def weak_inversion(vgs_v, id_a, vds_v, temp_c, label="sweep"):
+    """VTH, eta and K mu Cox of one sweep by the subthreshold law."""
+    vgs, current = ordered_sweep(vgs_v, id_a, vds_v, label)
+    gm, peak = transconductance_peak(vgs, current, label)
+    thermal = BOLTZMANN_OVER_Q * (temp_c + KELVIN)
+    k_mu_cox = gm[peak] / vds_v
+
+    # Below the gm peak, where ID is positive, the steepest ln ID marks weak
+    # inversion; the window grows both ways while the slope stays near it.
+    below = np.arange(peak)
+    below = below[current[below] > 0]
+    if below.size < MIN_POINTS:
+        raise SweepError(f"{label}: no positive current below the transconductance peak")
+    saturated = current[below] / (1 - np.exp(-vds_v / thermal))
+    log_current = np.log(saturated)
+    slope = np.gradient(log_current, vgs[below])
+    steepest = int(np.argmax(slope))
+    if slope[steepest] <= 0:
+        raise SweepError(f"{label}: ID never rises in weak inversion")
+    first = last = steepest
+    while first > 0 and slope[first - 1] >= WEAK_SLOPE_SHARE * slope[steepest]:
+        first -= 1
+    while last < below.size - 1 and slope[last + 1] >= WEAK_SLOPE_SHARE * slope[steepest]:
+        last += 1
+    decades = (log_current[last] - log_current[first]) / np.log(10)
+    if last - first + 1 < MIN_POINTS or decades < MIN_WEAK_DECADES:
+        raise SweepError(f"{label}: no weak-inversion region (ln ID is near its steepest over "
+                         f"{decades:.2f} decades, at least {MIN_WEAK_DECADES} needed)")
+
+    window = slice(first, last + 1)
+    gain, offset = np.polyfit(vgs[below][window], log_current[window], 1)
+    eta = 1 / (gain * thermal)
+    if eta <= 1:
+        raise SweepError(f"{label}: slope factor eta of {eta:.3f} is not above 1")
+    specific = k_mu_cox * (eta - 1) * thermal ** 2
+    vth = (np.log(specific) - offset) / gain
+    return WeakInversion(vth, eta, k_mu_cox, (vgs[below][first], vgs[below][last]))
 
 
 def fit_line(temps_c, vth_v):
@@ -154,16 +232,47 @@ def extract_file(path):
     return extract(read_sweeps(path))
 
 
+def extract_subthreshold(sweeps):
+    if len(sweeps) < 2:
+        raise SweepError("one temperature only, at least two are needed for VTH0")
+    sweeps = sorted(sweeps, key=lambda sweep: sweep.temp_c)
+    points = [weak_inversion(sweep.vgs_v, sweep.id_a, sweep.vds_v, sweep.temp_c,
+                             f"sweep at {sweep.temp_c:g} C") for sweep in sweeps]
+    temps = np.array([sweep.temp_c for sweep in sweeps])
+    vth = np.array([point.vth_v for point in points])
+    vth0, kappa, residual = fit_line(temps, vth)
+    return SubthresholdResult(vth0, kappa, temps, vth, np.array([point.eta for point in points]),
+                              np.array([point.k_mu_cox_a_per_v2 for point in points]), residual)
+
+
+def extract_subthreshold_file(path):
+    return extract_subthreshold(read_sweeps(path))
+
+
 # COMMAND LINE
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Extract VTH0 and kappa from threshold sweeps.")
     parser.add_argument("csv", help="sweeps with columns " + ",".join(COLUMNS))
+    parser.add_argument("--law", action="store_true",
+                        help="VTH0 of the subthreshold law, with the maximum-gm value beside it")
     args = parser.parse_args(argv)
     try:
         result = extract_file(args.csv)
+        law = extract_subthreshold_file(args.csv) if args.law else None
     except SweepError as error:
         raise SystemExit(f"vth0: {error}") from None
+
+    if law is not None:
+        print("temp_c  vth_v     eta     vth_max_gm_v")
+        for temp, vth, eta, vth_gm in zip(law.temps_c, law.vth_v, law.eta, result.vth_v):
+            print(f"{temp:6.1f}  {vth:.6f}  {eta:.4f}  {vth_gm:.6f}")
+        print(f"vth0_v = {law.vth0_v:.6f}")
+        print(f"kappa_mv_per_k = {law.kappa_v_per_k * 1e3:.5f}")
+        print(f"fit_rms_mv = {law.residual_rms_v * 1e3:.4f}")
+        print(f"vth0_max_gm_v = {result.vth0_v:.6f}")
+        print(f"kappa_max_gm_mv_per_k = {result.kappa_v_per_k * 1e3:.5f}")
+        return 0
 
     print("temp_c  vth_v")
     for temp, vth in zip(result.temps_c, result.vth_v):

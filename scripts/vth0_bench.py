@@ -16,6 +16,7 @@ VDS = 0.05
 VGS_STOP = 3.3
 VGS_STEP = 1e-3
 VREF_LOAD = "2p"
+SCHEMATIC = Path("build/xschem/wavzero_core.spice")
 LOG_FAULTS = re.compile(r"error|abort|no convergence|singular matrix|timestep too small", re.IGNORECASE)
 
 
@@ -213,26 +214,34 @@ def main():
         for path in (header, netlist):
             if not path.is_file():
                 raise BenchError(f"no file {path}")
-        geometry = device_geometry(netlist)
+        # An extracted core is flat, so M4's drawn size is read from the schematic,
+        # which LVS has matched to it.
+        source = netlist if "stack" in subcircuits(netlist.read_text()) else SCHEMATIC
+        geometry = device_geometry(source)
         print(f"M4 of stack: w {geometry[0]}, l {geometry[1]}, ng {geometry[2]}")
         write_spiceinit(folder, header)
 
         run_ngspice(folder, "vth0_sweep", sweep_deck(header, netlist, geometry))
-        result = vth0.extract_file(sweep_csv(folder))
-        print("temp_c  vth_v")
-        for temp, vth in zip(result.temps_c, result.vth_v):
-            print(f"{temp:6.1f}  {vth:.6f}")
-        print(f"fit residual {result.residual_rms_v * 1e3:.3f} mV rms")
+        sweep_path = sweep_csv(folder)
+        law = vth0.extract_subthreshold_file(sweep_path)
+        max_gm = vth0.extract_file(sweep_path)
+        print("temp_c  vth_v     eta     vth_max_gm_v")
+        for temp, vth, eta, vth_gm in zip(law.temps_c, law.vth_v, law.eta, max_gm.vth_v):
+            print(f"{temp:6.1f}  {vth:.6f}  {eta:.4f}  {vth_gm:.6f}")
+        print(f"fit residual {law.residual_rms_v * 1e3:.3f} mV rms")
 
         check_core(netlist)
         vref = parse_vref(run_ngspice(folder, "vth0_core", core_deck(header, netlist)))
     except (BenchError, vth0.SweepError, OSError) as error:
         raise SystemExit(f"vth0_bench: {error}") from None
 
-    print(f"vth0_v = {result.vth0_v:.6f}")
-    print(f"kappa_mv_per_k = {result.kappa_v_per_k * 1e3:.5f}")
+    print(f"vth0_v = {law.vth0_v:.6f}")
+    print(f"kappa_mv_per_k = {law.kappa_v_per_k * 1e3:.5f}")
     print(f"vref_v = {vref:.6f}")
-    print(f"error_mv = {(vref - result.vth0_v) * 1e3:.3f}")
+    print(f"error_mv = {(vref - law.vth0_v) * 1e3:.3f}")
+    print(f"vth0_max_gm_v = {max_gm.vth0_v:.6f}")
+    print(f"kappa_max_gm_mv_per_k = {max_gm.kappa_v_per_k * 1e3:.5f}")
+    print(f"error_max_gm_mv = {(vref - max_gm.vth0_v) * 1e3:.3f}")
     return 0
 
 

@@ -187,3 +187,84 @@ def test_flat_sweep_fails():
 def test_too_few_points_fail():
     with pytest.raises(vth0.SweepError, match="at least"):
         vth0.threshold([0.0, 0.5, 1.0], [0.0, 1e-7, 1e-6], VDS)
+
+
+# SUBTHRESHOLD LAW
+
+ASPECT = 0.1  # W/L of the synthetic device
+
+
+def law_sweep(temp_c, vth0_v, kappa_v_per_k, eta, step=1e-3, vds=VDS):
+    """Low-VDS sweep that follows ID = K mu Cox (eta - 1) VT^2 exp((VGS - VTH)/(eta VT)) in weak inversion.
+
+    ID = K mu Cox VDS eta VT ln(1 + c exp(x)) / (1 + theta eta VT ln(1 + exp(x))), with
+    x = (VGS - VTH)/(eta VT), is exponential well below VTH and linear with a gm of
+    nearly K mu Cox VDS above it; c carries the law's prefactor and its (1 - exp(-VDS/VT)).
+    """
+    kelvin = temp_c + vth0.KELVIN
+    thermal = BOLTZMANN_OVER_Q * kelvin
+    vth = vth0_v - kappa_v_per_k * kelvin
+    mu_cox = 150e-6 * (kelvin / 300.0) ** -1.5
+    theta = 0.05
+    vgs = np.arange(0.0, 3.3 + step / 2, step)
+    x = (vgs - vth) / (eta * thermal)
+    c = (eta - 1) * thermal * (1 - np.exp(-vds / thermal)) / (eta * vds)
+    current = (ASPECT * mu_cox * vds * eta * thermal * np.logaddexp(0, x + np.log(c))
+               / (1 + theta * eta * thermal * np.logaddexp(0, x)))
+    return vgs, current, vth
+
+
+def law_csv(path, vth0_v, kappa, eta, temps=TEMPS):
+    return write_csv(path, [(t, *law_sweep(t, vth0_v, kappa, eta)[:2]) for t in temps])
+
+
+@pytest.mark.parametrize("vth0_v, kappa, eta", [(0.85, 1.09e-3, 1.38), (0.70, 0.5e-3, 1.25),
+                                                (0.95, -0.3e-3, 1.60)])
+def test_subthreshold_device_recovered(tmp_path, vth0_v, kappa, eta):
+    result = vth0.extract_subthreshold_file(law_csv(tmp_path / "law.csv", vth0_v, kappa, eta))
+
+    # mu Cox from the gm peak reads a little low under theta, which moves VTH by under 0.5 mV;
+    # a factor of 2 in mu Cox or in I0 would move it by about 25 mV
+    assert result.vth0_v == pytest.approx(vth0_v, abs=1e-3)
+    assert result.kappa_v_per_k == pytest.approx(kappa, abs=0.01e-3)
+    assert np.allclose(result.eta, eta, rtol=0.005)
+    assert np.array_equal(result.temps_c, TEMPS)
+
+
+@pytest.mark.parametrize("vds", [0.02, 0.1])
+def test_vds_factor_is_applied(vds):
+    # without 1 - exp(-VDS/VT) the line would sit 22 mV high at 20 mV and 1 mV high at 100 mV
+    vgs, current, vth = law_sweep(27.0, 0.85, 1.09e-3, 1.38, vds=vds)
+    assert vth0.weak_inversion(vgs, current, vds, 27.0).vth_v == pytest.approx(vth, abs=0.5e-3)
+
+
+def test_temperature_order_does_not_matter_for_the_law(tmp_path):
+    sweeps = [(t, *law_sweep(t, 0.85, 1.09e-3, 1.38)[:2]) for t in TEMPS]
+    rising = vth0.extract_subthreshold_file(write_csv(tmp_path / "rising.csv", sweeps))
+    falling = vth0.extract_subthreshold_file(write_csv(tmp_path / "falling.csv", sweeps[::-1]))
+    assert falling.vth0_v == rising.vth0_v
+    assert falling.kappa_v_per_k == rising.kappa_v_per_k
+
+
+def test_no_weak_inversion_fails():
+    # square law with saturation: gm peaks at 0.58 V, and ln ID is steepest only at the first points
+    vgs = np.linspace(0.01, 2.0, 200)
+    current = 1e-6 * vgs ** 2 / (1 + vgs ** 2)
+    with pytest.raises(vth0.SweepError, match="no weak-inversion region"):
+        vth0.weak_inversion(vgs, current, VDS, 27.0)
+
+
+def test_garbled_file_fails_for_the_law():
+    with pytest.raises(vth0.SweepError, match="header must be"):
+        vth0.extract_subthreshold_file(CASES / "garbled.csv")
+
+
+def test_command_line_prints_both_thresholds(tmp_path):
+    path = law_csv(tmp_path / "law.csv", 0.85, 1.09e-3, 1.38)
+    run = subprocess.run([sys.executable, str(ROOT / "scripts" / "vth0.py"), str(path), "--law"],
+                         capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+    figures = dict(line.split(" = ") for line in run.stdout.splitlines() if " = " in line)
+    assert float(figures["vth0_v"]) == pytest.approx(0.85, abs=1e-3)
+    assert float(figures["kappa_mv_per_k"]) == pytest.approx(1.09, abs=0.01)
+    assert "vth0_max_gm_v" in figures
