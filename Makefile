@@ -5,7 +5,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 CTRL_VVP := build/ctrl/wavzero_ctrl.vvp
 
-.PHONY: all setup netlists ctrl logic test pytest signoff demo clean
+.PHONY: all setup netlists range ctrl logic test pytest signoff demo clean
 
 all: netlists ctrl
 
@@ -21,6 +21,10 @@ build/xschem/%.spice: xschem/%.sch
 	  --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o build/xschem $<
 	@test -s $@ || { echo "no netlist for $<"; exit 1; }
+
+# every hv MOS inside the kit's stated model range
+range: netlists
+	python3 scripts/model_range.py $(NETLISTS)
 
 # Python packages of the scripts and tests
 setup:
