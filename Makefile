@@ -5,7 +5,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 CTRL_VVP := build/ctrl/wavzero_ctrl.vvp
 
-.PHONY: all setup netlists range ctrl logic test pytest signoff demo clean
+.PHONY: all setup netlists range ctrl logic test pytest signoff demo crossings testbus_200 tc_30 clean
 
 all: netlists ctrl
 
@@ -54,6 +54,33 @@ demo: setup all
 	signoff sim signoff/wavzero.toml top --corner tt
 	signoff sim signoff/wavzero.toml iq --corner tt
 	signoff sim signoff/wavzero.toml testbus --corner tt --at vdd=3.0
+
+# OUTSIDE CI
+# Results go in doc/notes.md, failures too. Each target runs on 4 workers.
+CROSSINGS := slow_cold_high fast_hot_low ss_bcs ff_wcs
+SHORT_BENCHES := tc line noise startup stability testbus shifter
+SIM_STATS = python3 scripts/sample_stats.py
+
+# each block's shortest bench where the ranges cross
+crossings: all
+	@mkdir -p build
+	for corner in $(CROSSINGS); do \
+	  for bench in $(SHORT_BENCHES); do \
+	    signoff sim benches/crossings.toml $$bench --corner $$corner -j 4; \
+	  done; \
+	done 2>&1 | tee build/crossings.log
+
+# test-bus error on 200 samples at two conditions
+testbus_200: all
+	signoff sim signoff/wavzero.toml testbus --corner tt --samples 200 --seed 11 --at vdd=2.5 -j 4
+	$(SIM_STATS) --figure error_mv --figure vref_shift_mv build/signoff/wavzero.sim.testbus/spec/testbus/*sample_*
+	signoff sim signoff/wavzero.toml testbus --corner slow --samples 200 --seed 12 --at vdd=3.6 -j 4
+	$(SIM_STATS) --figure error_mv --figure vref_shift_mv build/signoff/wavzero.sim.testbus/spec/testbus/*sample_*
+
+# spread of the TC and of VREF at typical
+tc_30: all
+	signoff sim signoff/wavzero.toml tc --corner tt --samples 30 --seed 3 -j 4
+	$(SIM_STATS) --figure tc_ppm --figure vref_mean_v build/signoff/wavzero.sim.tc/spec/tc/*sample_*
 
 clean:
 	rm -rf build
