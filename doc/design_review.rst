@@ -184,5 +184,10 @@ serious it is, what was changed, and the run that covers it. Figures quoted here
      - The vth0 bench extracts the maximum-gm threshold, about 300 mV above the threshold of the
        technique's subthreshold law.
      - minor
-     - Not fixed yet: the subthreshold-law extraction becomes the figure.
-     - Stretch row vth0_tracking, listed in ``signoff/pending``.
+     - The vth0 bench fits ln ID against VGS in weak inversion at each temperature, which gives
+       eta, and takes VTH where that line reaches K mu Cox (eta - 1) VT^2, with K mu Cox from the
+       largest gm of the same low-VDS sweep. The maximum-gm value is printed beside it.
+     - Stretch row vth0_tracking: -4.4, -10.4 and +0.1 mV at tt, slow and fast (``signoff sim``
+       of the vth0 bench on the schematic); VTH0 0.846, 0.892 and 0.797 V, kappa 1.11, 1.12 and
+       1.10 mV/K. The pytest cases recover a synthetic device of known VTH0, eta and kappa within
+       1 mV.
