@@ -92,9 +92,29 @@ Each entry is a failure met while designing, with its cause and fix. Figures nam
   samples still reach one mode's operating point only through the fallback (finding F7). Scratch runs
   over those samples with other solver settings (vntol 1 uV or 10 uV, gmin 1e-15, rshunt 1e12 or 1e14,
   itl1 2000, pivtol) moved the failures between samples without removing them, so none was kept.
-- **pMOS length beyond the model range.** The pMOS units are 20 um long, while the kit states model
-  validity up to 10 um. A series pair of 10 um devices gave the same line figure within 4% in a scratch
-  run. The units stay at 20 um for now.
+- **pMOS length beyond the model range.** The pMOS units were 20 um long, while the kit states model
+  validity up to 10 um (finding F5). Fix: each unit of the loop and the stack is two 10 um devices in
+  series, and MC5 (20 um wide) has two fingers. The TC moved from 40.4 to 40.2 ppm/C at tt, 47.3 to
+  47.1 at fast and stayed at 34.3 at slow, and the line figure at tt went from 1937 to 1868 ppm/V
+  (tc and line benches, `signoff sim`, schematic), so the TC needed no re-centring. `make range`
+  checks every hv MOS of the built netlists against the stated range.
+
+## Threshold extraction
+
+The technique's VTH0 is that of its subthreshold law, not the maximum-gm threshold. The first vth0 bench
+used the maximum-gm extrapolation and read 1.138 V at tt, 297 mV above VREF at every corner (finding F8).
+The bench now fits ln ID against VGS in weak inversion for eta, with ID divided by 1 - exp(-VDS/VT), and
+takes VTH where the line reaches K mu Cox (eta - 1) VT^2, with K mu Cox from the largest gm of the same
+50 mV sweep. Over 0 to 70 C eta rises from 1.369 to 1.412 at tt, and VTH0 reads 0.846 V with kappa
+1.11 mV/K, against 1.138 V and 1.51 mV/K from the maximum gm (vth0 bench, tt, schematic). VREF sits
+-4.4, -10.4 and +0.1 mV from it at tt, slow and fast, within the stretch row's 15 mV.
+
+## Mismatch of the TC
+
+30 samples at tt, seed 3 (`make tc_30`, schematic, before the repairs of the start-up and the test
+path, which leave the core's operating point alone): TC mean 44.5 ppm/C, sigma 10.9, mean plus 3 sigma
+77.2 ppm/C, largest 66.2; VREF mean 0.8401 V, sigma 17.0 mV. The stretch TC of 60 ppm/C at typical holds
+for the nominal device only, and every sample stays under the specification's 150 ppm/C.
 
 ## Run time
 
