@@ -4,10 +4,12 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 CTRL_VVP := build/ctrl/wavzero_ctrl.vvp
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
 
-.PHONY: all setup netlists ctrl logic test pytest signoff demo clean
+.PHONY: all setup netlists ctrl layout logic test pytest signoff demo clean
 
-all: netlists ctrl
+all: netlists ctrl layout
 
 netlists: $(NETLISTS)
 
@@ -21,6 +23,18 @@ build/xschem/%.spice: xschem/%.sch
 	  --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o build/xschem $<
 	@test -s $@ || { echo "no netlist for $<"; exit 1; }
+
+# Core layout: Magic draws it, then KLayout adds the rhigh layers that Magic
+# leaves out and renders the picture that doc/wavzero_core_layout.png copies.
+layout: build/layout/wavzero_core.gds
+
+build/layout/wavzero_core.gds: layout/wavzero_core.tcl layout/wavzero_core.py
+	@mkdir -p build/layout
+	rm -f build/layout/wavzero_core_magic.gds
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) \
+	  $(CURDIR)/layout/wavzero_core.tcl </dev/null >magic.log 2>&1
+	@test -s build/layout/wavzero_core_magic.gds || { tail -20 build/layout/magic.log; exit 1; }
+	$(PYTHON_EXE) layout/wavzero_core.py build/layout/wavzero_core_magic.gds $@ build/layout/wavzero_core.png
 
 # Python packages of the scripts and tests
 setup:

@@ -97,14 +97,6 @@ C {devices/lab_pin.sym} 1260 450 0 1 {name=l61 sig_type=std_logic lab=R4}
 C {devices/lab_pin.sym} 1220 480 0 0 {name=l62 sig_type=std_logic lab=VREFC}
 C {devices/lab_pin.sym} 1260 510 0 1 {name=l63 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1260 480 0 1 {name=l64 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 200 640 0 0 {name=CW1 m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 200 610 0 1 {name=l65 sig_type=std_logic lab=PG}
-C {devices/lab_pin.sym} 200 670 0 1 {name=l66 sig_type=std_logic lab=VSS}
-T {estimated wire load} 140 685 0 0 0.2 0.2 {}
-C {devices/capa.sym} 460 640 0 0 {name=CW2 m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 460 610 0 1 {name=l67 sig_type=std_logic lab=NG}
-C {devices/lab_pin.sym} 460 670 0 1 {name=l68 sig_type=std_logic lab=VSS}
-T {estimated wire load} 400 685 0 0 0.2 0.2 {}
 T {LOWER HALVES OF THE PMOS STRINGS} 200 1000 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 1100 0 0 {name=MP1b l=10u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 1130 0 1 {name=ls1d sig_type=std_logic lab=NG}

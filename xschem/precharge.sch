@@ -178,10 +178,3 @@ C {devices/lab_pin.sym} 1520 830 0 1 {name=l119 sig_type=std_logic lab=VREFC}
 C {devices/lab_pin.sym} 1480 800 0 0 {name=l120 sig_type=std_logic lab=EN}
 C {devices/lab_pin.sym} 1520 770 0 1 {name=l121 sig_type=std_logic lab=MID}
 C {devices/lab_pin.sym} 1520 800 0 1 {name=l122 sig_type=std_logic lab=VDD}
-C {devices/capa.sym} 200 960 0 0 {name=CW1 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 200 930 0 1 {name=l123 sig_type=std_logic lab=FOUT}
-C {devices/lab_pin.sym} 200 990 0 1 {name=l124 sig_type=std_logic lab=VSS}
-T {estimated wire load} 140 1005 0 0 0.2 0.2 {}
-C {devices/capa.sym} 460 960 0 0 {name=CW2 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 460 930 0 1 {name=l125 sig_type=std_logic lab=TMR}
-C {devices/lab_pin.sym} 460 990 0 1 {name=l126 sig_type=std_logic lab=VSS}

@@ -121,22 +121,6 @@ C {devices/lab_pin.sym} 740 610 0 1 {name=l77 sig_type=std_logic lab=S2}
 C {devices/lab_pin.sym} 700 640 0 0 {name=l78 sig_type=std_logic lab=NG}
 C {devices/lab_pin.sym} 740 670 0 1 {name=l79 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 740 640 0 1 {name=l80 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 200 800 0 0 {name=CW1 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 200 770 0 1 {name=l81 sig_type=std_logic lab=A}
-C {devices/lab_pin.sym} 200 830 0 1 {name=l82 sig_type=std_logic lab=VSS}
-T {estimated wire load} 140 845 0 0 0.2 0.2 {}
-C {devices/capa.sym} 460 800 0 0 {name=CW2 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 460 770 0 1 {name=l83 sig_type=std_logic lab=B}
-C {devices/lab_pin.sym} 460 830 0 1 {name=l84 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 720 800 0 0 {name=CW3 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 720 770 0 1 {name=l85 sig_type=std_logic lab=S1}
-C {devices/lab_pin.sym} 720 830 0 1 {name=l86 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 980 800 0 0 {name=CW4 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 980 770 0 1 {name=l87 sig_type=std_logic lab=S2}
-C {devices/lab_pin.sym} 980 830 0 1 {name=l88 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1240 800 0 0 {name=CW5 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1240 770 0 1 {name=l89 sig_type=std_logic lab=VREFC}
-C {devices/lab_pin.sym} 1240 830 0 1 {name=l90 sig_type=std_logic lab=VSS}
 T {LOWER HALVES OF THE PMOS STRINGS} 200 1000 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 1100 0 0 {name=MP4a2 l=10u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 1130 0 1 {name=ls1d sig_type=std_logic lab=A}

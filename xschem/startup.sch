@@ -32,7 +32,3 @@ C {devices/lab_pin.sym} 960 0 0 0 {name=l12 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1000 -30 0 1 {name=l13 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1000 0 0 1 {name=l14 sig_type=std_logic lab=VDD}
 T {off: leakage sets ARM high with no loop current} 920 45 0 0 0.2 0.2 {}
-C {devices/capa.sym} 200 160 0 0 {name=CW1 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 200 130 0 1 {name=l15 sig_type=std_logic lab=ARM}
-C {devices/lab_pin.sym} 200 190 0 1 {name=l16 sig_type=std_logic lab=VSS}
-T {estimated wire load} 140 205 0 0 0.2 0.2 {}
