@@ -26,7 +26,7 @@ build/xschem/%.spice: xschem/%.sch
 
 # Core layout: Magic draws it, then KLayout adds the rhigh layers that Magic
 # leaves out and renders the picture that doc/wavzero_core_layout.png copies.
-layout: build/layout/wavzero_core.gds
+layout: build/layout/wavzero_core.gds doc/wavzero_core_layout.png
 
 build/layout/wavzero_core.gds: layout/wavzero_core.tcl layout/wavzero_core.py
 	@mkdir -p build/layout
@@ -35,6 +35,9 @@ build/layout/wavzero_core.gds: layout/wavzero_core.tcl layout/wavzero_core.py
 	  $(CURDIR)/layout/wavzero_core.tcl </dev/null >magic.log 2>&1
 	@test -s build/layout/wavzero_core_magic.gds || { tail -20 build/layout/magic.log; exit 1; }
 	$(PYTHON_EXE) layout/wavzero_core.py build/layout/wavzero_core_magic.gds $@ build/layout/wavzero_core.png
+
+doc/wavzero_core_layout.png: build/layout/wavzero_core.gds
+	cp build/layout/wavzero_core.png $@
 
 # Python packages of the scripts and tests
 setup:
@@ -57,6 +60,7 @@ pytest: setup
 	python3 -m pytest -q tests
 
 signoff: all
+	signoff run signoff/wavzero_core.toml
 	signoff run signoff/wavzero.toml
 
 # The whole circuit at the typical corner

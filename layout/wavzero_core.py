@@ -22,6 +22,8 @@ layout.write(target)
 
 # PICTURE
 view = lay.LayoutView()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
 view.load_layout(target)
 view.max_hier()
 view.add_missing_layers()

@@ -18,6 +18,16 @@ proc pad {layer x y {half 0.15}} {
     rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
+# Magic's own rules want the metal of both layers drawn around a via, not only
+# the metal that the via itself carries.
+proc cut {layer x y} {
+    set below [dict get {via1 metal1 via2 metal2 via3 metal3 via4 metal4} $layer]
+    set above [dict get {via1 metal2 via2 metal3 via3 metal4 via4 metal5} $layer]
+    pad $below $x $y
+    pad $above $x $y
+    pad $layer $x $y 0.1
+}
+
 # one cell of the kit's generator for each set of parameters
 proc device {generator args} {
     global made
@@ -38,7 +48,7 @@ proc place {name cell x y} {
 }
 
 # ROW BUSES AND TRUNKS
-# Every pin rises in metal2 to its net's metal3 bus in its row; metal4 trunks join the rows.
+# Every pin rises in metal2 to the metal3 bus of its net in its row, and metal4 trunks join the rows.
 
 proc row {name y buses} {
     global bus
@@ -67,8 +77,8 @@ proc reach {row net x} {
 
 proc link {row net x y} {
     set yb [busy $row $net]
-    pad via1 $x $y
-    pad via2 $x $yb
+    cut via1 $x $y
+    cut via2 $x $yb
     set y0 [expr {min($y, $yb) - 0.15}]
     set y1 [expr {max($y, $yb) + 0.15}]
     if {$y1 - $y0 < 0.5} {
@@ -114,6 +124,7 @@ proc mos {name type w l x y row left gatenet right {dx 0}} {
     set cell [device sg13_hv_$type w $w l $l nf 1 guard 0 viasrc 0 viadrn 0 viagate 0]
     place $name $cell $x $y
     set half [expr {$l / 2.0 + 0.19}]
+    # the kit's gate strips of a short device are under the metal1 area rule alone
     if {$l < 1} {
         set reach [expr {$w / 2.0 + 0.14}]
         set edge [expr {$l / 2.0 - 0.02}]
@@ -138,13 +149,14 @@ proc trunk {net x {width 0.3}} {
 proc tie {net x y {from metal1}} {
     global ties
     if {$from eq "metal1"} {
-        pad via1 $x $y
-        pad via2 $x $y
-        pad via3 $x $y
+        cut via1 $x $y
+        cut via2 $x $y
+        cut via3 $x $y
         rect metal2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.45}]
         rect metal3 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.45}]
     } else {
-        pad via4 $x $y
+        cut via4 $x $y
+        rect metal5 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
     }
     lappend ties($net) $y
 }
@@ -160,7 +172,7 @@ proc wire_all {} {
         foreach key [array names bus *,$net] {
             set row [lindex [split $key ,] 0]
             reach $row $net $x
-            pad via3 $x $bus($key)
+            cut via3 $x $bus($key)
             lappend ys $bus($key)
         }
         set ys [lsort -real $ys]
@@ -194,7 +206,7 @@ proc ntap {x0 y0 x1 y1} {
 }
 
 # GRID
-# Ten columns of 10 um devices; rows from the filter at the bottom to the pMOS sources at the top.
+# Ten columns of 10 um devices, rows from the filter at the bottom up to the pMOS sources
 
 set column {}
 for {set c 0} {$c < 10} {incr c} {
@@ -205,9 +217,6 @@ proc col {c} {
     return [lindex $column $c]
 }
 
-set yP1 68.0
-set yP2 76.8
-set yP3 87.5
 set yR6 96.5
 set yR5 105.1
 set yR4 113.7
@@ -227,9 +236,6 @@ row R3 $yR3 {NG 1.8 PG 1.2 VREFC 0.6 SR -0.6 VSS -1.2}
 row R4 $yR4 {NG 1.8 ARM 1.2 PG 0.6 A 0.0 B -0.6 S1 -1.2 VSS -1.8}
 row R5 $yR5 {VDD 4.0 B 3.0 D3 2.0 VREFC 1.0 D5 0.0 VSS -1.0 S2 -2.0 A -3.0 S1 -4.0}
 row R6 $yR6 {VREFC 1.2 S2 0.0 VSS -1.2}
-row P1 $yP1 {NG 1.2 TB 0.0 VSS -1.2}
-row P2 $yP2 {TMR 4.8 ARM 4.0 E1 3.2 ENB 2.4 EN 1.6 TB 0.8 TAIL 0.0 VREFC -0.8 D1 -1.6 FOUT -2.4 MID -3.2 VREF -4.0 VSS -4.8}
-row P3 $yP3 {VDD 3.5 PG 2.7 TMR 2.1 D1 1.5 FOUT 0.9 E1 0.3 ENB -0.3 EN -0.9 TAIL -1.5 MID -2.1 VREF -2.7 VREFC -3.3 ARM -3.9}
 
 trunk VSS 0.8 1.0
 trunk VDD 127.4 1.0
@@ -251,8 +257,8 @@ proc source {c upper lower out} {
     set right [expr {$x + 5.19}]
 
     # series node
-    pad via1 $left $yUpper
-    pad via1 $left $yLower
+    cut via1 $left $yUpper
+    cut via1 $left $yLower
     rect metal2 [expr {$left - 0.15}] [expr {$yLower - 0.15}] [expr {$left + 0.15}] [expr {$yUpper + 0.15}]
 
     # both gates on one bridge
@@ -260,10 +266,10 @@ proc source {c upper lower out} {
     diffusion upper VDD $right $yUpper 2 10 1
 
     if {$out eq "VDD"} {
-        pad via1 $right $yLower
+        cut via1 $right $yLower
         rect metal2 [expr {$right - 0.15}] [expr {$yLower - 0.15}] [expr {$right + 0.15}] [expr {$yUpper + 0.9}]
         link upper VDD $left $yUpper
-        pad via1 $x $yGates
+        cut via1 $x $yGates
         rect metal2 [expr {$left - 0.15}] [expr {$yGates - 0.15}] [expr {$x + 0.15}] [expr {$yGates + 0.15}]
         return
     }
@@ -289,7 +295,7 @@ source 9 DP3 DP4 VDD
 rect nwell 1.8 [expr {$yLower - 2.0}] 126.4 [expr {$yUpper + 3.55}]
 ntap 2.6 [expr {$yUpper + 2.05}] 125.6 [expr {$yUpper + 2.75}]
 for {set c 0} {$c < 9} {incr c} {
-    pad via1 [expr {[col $c] + 6.2}] [expr {$yUpper + 2.4}]
+    cut via1 [expr {[col $c] + 6.2}] [expr {$yUpper + 2.4}]
     link upper VDD [expr {[col $c] + 6.2}] [expr {$yUpper + 2.4}]
 }
 
@@ -310,7 +316,6 @@ foreach {r names} {R1 {XM2a XM2b XM2c} R2 {XM2d XM1 XM2e} R3 {XM2f XM2g XM2h}} {
 }
 
 # MR1 as its five series devices, joined in metal1
-set previous ""
 foreach name {XMR1a XMR1b XMR1c XMR1d XMR1e} c {5 6 7 8 9} left {SR - - - -} right {- - - - VSS} {
     mos $name nmos 0.5 10 [col $c] $yR3 R3 $left VREFC $right
     if {$c > 5} {
@@ -348,7 +353,7 @@ dummy DS6a nmos 2 10 [col 6] $yR6 R6 VSS
 mos XM7 nmos 2 10 [col 7] $yR6 R6 VREFC VREFC S2
 dummy DS6b nmos 2 10 [col 8] $yR6 R6 VSS
 
-# cascodes; MC5 is two 10 um fingers with one gate strip
+# cascodes, MC5 in two 10 um fingers
 mos XMC3 nmos 10 2 [col 3] $yR5 R5 VDD B D3
 set x [col 4]
 place XMC5 [device sg13_hv_nmos w 10 l 2 nf 2 conn_gates 1 guard 0 viasrc 0 viadrn 0 viagate 0] $x $yR5
@@ -402,28 +407,17 @@ tie VREF 123.2 30.3 metal5
 
 trunk VREF 123.2
 
-# STARTUP
-
-mos XMSINK nmos 0.5 10 [col 0] $yR4 R4 ARM NG VSS
-mos XMINJ nmos 0.3 10 [col 1] $yR4 R4 PG ARM VSS
-mos XMLEAK pmos 2 0.5 76.5 $yP3 P3 ARM VDD VDD
-rect nwell 74.0 [expr {$yP3 - 3.9}] 80.0 [expr {$yP3 + 4.5}]
-
-# kick capacitor over the startup devices, top plate to VDD
-place XCC [device cap_cmim w 18 l 18] 11.8 104.6
-tie ARM 3.0 100.0 metal5
-rect metal6 10.0 104.0 12.0 [expr {$yUpper + 3.3}]
-pad via5 11.0 140.9 0.31
-rect metal5 10.4 140.3 11.6 142.2
-pad via4 11.0 140.7
-rect metal4 10.85 140.55 11.15 141.85
-pad via3 11.0 [expr {$yUpper + 2.4}]
-reach upper VDD 11.0
-
-trunk ARM 3.0
-
 # PRECHARGE
-# Timer, inverters, follower with its tail units and the T-switch.
+# Timer, inverters, follower with its tail units and the T-switch, in two nMOS rows
+# and one pMOS row between the filter and the stack.
+
+set yP1 68.0
+set yP2 76.8
+set yP3 87.5
+
+row P1 $yP1 {NG 1.2 TB 0.0 VSS -1.2}
+row P2 $yP2 {TMR 4.8 ARM 4.0 E1 3.2 ENB 2.4 EN 1.6 TB 0.8 TAIL 0.0 VREFC -0.8 D1 -1.6 FOUT -2.4 MID -3.2 VREF -4.0 VSS -4.8}
+row P3 $yP3 {VDD 3.5 PG 2.7 TMR 2.1 D1 1.5 FOUT 0.9 E1 0.3 ENB -0.3 EN -0.9 TAIL -1.5 MID -2.1 VREF -2.7 VREFC -3.3 ARM -3.9}
 
 dummy DP1a nmos 2 10 [col 0] $yP1 P1 VSS
 foreach name {XMTLa XMTLb XMTLc XMTLd XMTLe XMTLf XMTLg XMTLh} c {1 2 3 4 5 6 7 8} {
@@ -463,11 +457,11 @@ mos XMS3P pmos 4 0.5 72.5 $yP3 P3 VREFC EN MID
 rect nwell 2.3 [expr {$yP3 - 3.9}] 80.0 [expr {$yP3 + 4.5}]
 ntap 3.0 [expr {$yP3 + 3.15}] 79.2 [expr {$yP3 + 3.85}]
 foreach x {4.0 27.0 79.0} {
-    pad via1 $x [expr {$yP3 + 3.5}]
+    cut via1 $x [expr {$yP3 + 3.5}]
     link P3 VDD $x [expr {$yP3 + 3.5}]
 }
 
-# timer capacitor over the precharge devices; bottom plate strapped to the filter's
+# timer capacitor, its bottom plate strapped to the filter's
 place XCT [device cap_cmim w 26 l 26] 108.5 78.5
 rect metal5 100.0 59.8 117.0 65.5
 rect metal6 120.8 77.6 126.0 80.2
@@ -485,6 +479,33 @@ trunk ENB 45.5
 trunk E1 46.5
 trunk MID 47.5
 
+foreach row {P1 P2} {
+    foreach x {26.7 51.4 76.2 101.0 126.0} {
+        ptie $row $x
+    }
+}
+
+# STARTUP
+
+mos XMSINK nmos 0.5 10 [col 0] $yR4 R4 ARM NG VSS
+mos XMINJ nmos 0.3 10 [col 1] $yR4 R4 PG ARM VSS
+mos XMLEAK pmos 2 0.5 76.5 $yP3 P3 ARM VDD VDD
+rect nwell 74.0 [expr {$yP3 - 3.9}] 80.0 [expr {$yP3 + 4.5}]
+
+# kick capacitor over the startup devices, top plate to VDD
+place XCC [device cap_cmim w 18 l 18] 11.8 104.6
+rect metal5 2.6 93.8 3.4 95.2
+tie ARM 3.0 94.2 metal5
+rect metal6 10.0 104.0 12.0 [expr {$yUpper + 3.3}]
+pad via5 11.0 140.9 0.31
+rect metal5 10.4 140.3 11.6 142.2
+cut via4 11.0 140.7
+rect metal4 10.85 140.55 11.15 141.85
+cut via3 11.0 [expr {$yUpper + 2.4}]
+reach upper VDD 11.0
+
+trunk ARM 3.0
+
 # SUBSTRATE TIES
 
 ptap 0.3 1.7 1.3 129.0
@@ -494,7 +515,7 @@ foreach y {2.1 20.0 40.0 60.0 70.0 80.0 90.0 100.0 110.0 120.0 128.0} {
 }
 
 # every nMOS within 20 um of a tie
-foreach row {R1 R2 R3 R4 R5 R6 P1 P2} {
+foreach row {R1 R2 R3 R4 R5 R6} {
     foreach x {26.7 51.4 76.2 101.0 126.0} {
         ptie $row $x
     }
@@ -511,7 +532,34 @@ foreach {name x y} {VDD 127.4 93.0 VSS 0.8 64.0 VREF 123.2 50.0 VREFC 22.0 64.0 
     label $name c metal4
 }
 
+# OUTPUT
+
 select top cell
 save wavzero_core
 gds write wavzero_core_magic.gds
+
+# MAGIC DRC
+# signoff runs the kit's KLayout deck, and Magic's own rules stop the build here. The GDS
+# is written first because Magic's full DRC style changes its GDS output. Two of
+# them are only reported: Magic applies the slot rule to TopMetal1 over a MIM, and takes
+# TopMetal1 that leaves a top plate for unrelated metal beside the MIM. The KLayout deck
+# exempts the first and measures the second from outside the MIM.
+
+drc style drc(full)
+drc on
+drc check
+drc catchup
+set errors 0
+foreach {why boxes} [drc listall why] {
+    if {[string match "Metal6 maximum width*(Slt.c)" $why] || [string match "*unrelated metal6*(MIM.e)" $why]} {
+        puts "Magic DRC, reported only: [llength $boxes] x $why"
+    } else {
+        puts stderr "Magic DRC: [llength $boxes] x $why [lrange $boxes 0 2]"
+        incr errors [llength $boxes]
+    }
+}
+if {$errors > 0} {
+    exit 1
+}
+
 quit -noprompt

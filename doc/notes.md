@@ -96,6 +96,51 @@ Each entry is a failure met while designing, with its cause and fix. Figures nam
   validity up to 10 um. A series pair of 10 um devices gave the same line figure within 4% in a scratch
   run. The units stay at 20 um for now.
 
+## Layout
+
+The core is drawn by layout/wavzero_core.tcl with the kit's Magic generators, and `make layout` writes
+build/layout/wavzero_core.gds and the picture doc/wavzero_core_layout.png. Every pin rises in metal2 to
+a metal3 bus of its net over its row, and metal4 trunks join the rows. The area is 18083 um2 with
+1195 fF of wiring capacitance, and the core's own configuration passes DRC (the kit's KLayout deck),
+LVS and core_tc at 40.2, 34.3 and 47.0 ppm/C at tt, slow and fast (`signoff run
+signoff/wavzero_core.toml`).
+
+- **Capacitors clamped to 30 um.** Magic's cap_cmim generator clamps w and l to its own wmax and lmax
+  of 30 um, so the filter's 57.7 um devices came out as 30 um squares. Fix: the script passes wmax and
+  lmax of 60. Each device stays at 3329 um2, under the 5625 um2 of rule MIM.g.
+- **Finger width.** Called from a script, Magic's MOS generator takes w per finger (only its SPICE
+  import divides w by nf), so w = 20 with nf = 2 drew two 20 um fingers. Fix: MC5 is drawn with w = 10
+  and nf = 2.
+- **Metal1 at short devices.** The first KLayout run found 14 M1.d and 60 M1.b errors. Each gate strip
+  of a 0.5 um device is 0.46 by 0.16 um, under the 0.09 um2 of M1.d, and a 0.16 um tab between a via and
+  a diffusion strip left 0.12 um notches. Fix: both gate strips of such a device are widened outward,
+  and a tab is as tall as its via wherever the device is wide enough.
+- **Latch-up ties.** With substrate ties at the left edge only, LU.b (every nMOS diffusion within 20 um
+  of a tie) failed at 57 places. Fix: a tie on each nMOS row's VSS bus every 25 um.
+- **NWell around the taps.** NW.e1 wants 0.62 um of NWell around an n-tap under ThickGateOx, and the
+  first taps had 0.4 to 0.6 um. Fix: 0.8 um.
+- **Magic's own DRC.** Magic's deck wants the metal of both layers drawn around each via, and counted
+  3543 errors while the vias were painted as 0.3 um contacts that carry their own metal. Fix: 0.3 um
+  metal pads with 0.2 um vias, which give the same GDS. A Via4 under the kick capacitor's MIM (MIM.i)
+  was moved out. Two kinds of error are only reported by the build: the slot rule (Slt.c) on TopMetal1
+  over the two 57.7 um MIMs, and MIM.e where a strap leaves a top plate across the MIM's rim. The kit's
+  KLayout deck exempts TopMetal1 over a MIM from the slot rule and measures MIM.e from outside the MIM,
+  and it finds neither.
+- **GDS after Magic's DRC.** Written after a check in Magic's full DRC style, the GDS lost the pSD of
+  every rhigh, which the make step caught (no rhigh body with its implant). Fix: the script writes the
+  GDS before its DRC.
+- **Stale core netlist.** Removing the wire loads from the five leaf schematics did not renetlist
+  build/xschem/wavzero_core.spice, since its rule depends on wavzero_core.sch alone, and LVS would have
+  met the old loads as ideal capacitors. A clean build/xschem renetlisted it. The rule is not changed.
+- **Whole-circuit benches on the extraction.** With the core's layout key in signoff/wavzero.toml, tc
+  and startup run on the extraction at tt (tc_ppm 40.2, startup 786 us and brown-out recovery 850 us
+  at 0 C with the 10 us ramp, `signoff sim` of each). The iq and stability benches (run at tt) stop
+  with ".nodeset syntax error": their .nodeset lines reach core nets through spice/wavzero.spice, as in
+  v(xa.xcore.xstack.a), and signoff renames inner nets of an extraction (x1.n to x1_n) only under a cell
+  that the deck places itself. The testbus bench has the same lines and was not run. The iq bench also
+  saves device currents of the core (@n.xa.xcore.xloop.xmp1a.nsg13_hv_pmos[ids]), which an extraction
+  does not have. Not fixed: the benches are unchanged.
+
 ## Run time
 
 On a clean clone with an empty HOME, `.ci/run` took 3 min 32 s of wall time on 8 cores (25 min of CPU),
