@@ -57,7 +57,7 @@ proc row {name y buses} {
     }
 }
 
-proc busy {row net} {
+proc level {row net} {
     global bus
     if {![info exists bus($row,$net)]} {
         error "row $row has no bus for $net"
@@ -76,7 +76,7 @@ proc reach {row net x} {
 }
 
 proc link {row net x y} {
-    set yb [busy $row $net]
+    set yb [level $row $net]
     cut via1 $x $y
     cut via2 $x $yb
     set y0 [expr {min($y, $yb) - 0.15}]
@@ -94,7 +94,7 @@ proc link {row net x y} {
 # so that the via clears the gate strip and the gate's own metal2.
 proc diffusion {row net x y w l side} {
     if {$net eq "-"} return
-    set yb [busy $row $net]
+    set yb [level $row $net]
     set room [expr {max(0.0, $w / 2.0 - 0.22)}]
     set py [expr {min(max($yb, $y - $room), $y + $room)}]
     if {$w < 0.5 || $l < 1} {
@@ -108,7 +108,7 @@ proc diffusion {row net x y w l side} {
 
 proc gate {row net x y w l {dx 0}} {
     if {$net eq "-"} return
-    set yb [busy $row $net]
+    set yb [level $row $net]
     set side [expr {$yb >= $y ? 1 : -1}]
     set gx [expr {$x + $dx}]
     set gy [expr {$y + $side * ($w / 2.0 + 0.22)}]
@@ -146,8 +146,8 @@ proc trunk {net x {width 0.3}} {
 }
 
 # a fixed point that a trunk must reach, with its via stack from metal1 or metal5
-proc tie {net x y {from metal1}} {
-    global ties
+proc anchor {net x y {from metal1}} {
+    global anchors
     if {$from eq "metal1"} {
         cut via1 $x $y
         cut via2 $x $y
@@ -158,16 +158,16 @@ proc tie {net x y {from metal1}} {
         cut via4 $x $y
         rect metal5 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
     }
-    lappend ties($net) $y
+    lappend anchors($net) $y
 }
 
 proc wire_all {} {
-    global bus span trunks ties
+    global bus span trunks anchors
     foreach entry $trunks {
         lassign $entry net x width
         set ys {}
-        if {[info exists ties($net)]} {
-            set ys $ties($net)
+        if {[info exists anchors($net)]} {
+            set ys $anchors($net)
         }
         foreach key [array names bus *,$net] {
             set row [lindex [split $key ,] 0]
@@ -193,8 +193,8 @@ proc ptap {x0 y0 x1 y1} {
 }
 
 # substrate tie beside a row, on its VSS bus
-proc ptie {row x} {
-    set yb [busy $row VSS]
+proc row_tie {row x} {
+    set yb [level $row VSS]
     ptap [expr {$x - 0.3}] [expr {$yb - 0.6}] [expr {$x + 0.3}] [expr {$yb + 0.6}]
     link $row VSS $x [expr {$yb + 0.3}]
 }
@@ -247,7 +247,7 @@ trunk NG 65.0
 # Units of the loop and the stack, each two 10 um devices in series (upper at VDD),
 # interdigitated about the array's centre with a dummy column at each end.
 
-proc source {c upper lower out} {
+proc current_source {c upper lower out} {
     global yUpper yLower yGates
     set x [col $c]
     set cell [device sg13_hv_pmos w 2 l 10 nf 1 guard 0 viasrc 0 viadrn 0 viagate 0]
@@ -281,16 +281,16 @@ proc source {c upper lower out} {
     }
 }
 
-source 0 DP1 DP2 VDD
-source 1 XMP4a1 XMP4a2 A
-source 2 XMP6a1 XMP6a2 B
-source 3 XMP7a1 XMP7a2 VREFC
-source 4 XMP1a XMP1b NG
-source 5 XMP2a XMP2b PG
-source 6 XMP7b1 XMP7b2 VREFC
-source 7 XMP6b1 XMP6b2 B
-source 8 XMP4b1 XMP4b2 A
-source 9 DP3 DP4 VDD
+current_source 0 DSRC1 DSRC2 VDD
+current_source 1 XMP4a1 XMP4a2 A
+current_source 2 XMP6a1 XMP6a2 B
+current_source 3 XMP7a1 XMP7a2 VREFC
+current_source 4 XMP1a XMP1b NG
+current_source 5 XMP2a XMP2b PG
+current_source 6 XMP7b1 XMP7b2 VREFC
+current_source 7 XMP6b1 XMP6b2 B
+current_source 8 XMP4b1 XMP4b2 A
+current_source 9 DSRC3 DSRC4 VDD
 
 rect nwell 1.8 [expr {$yLower - 2.0}] 126.4 [expr {$yUpper + 3.55}]
 ntap 2.6 [expr {$yUpper + 2.05}] 125.6 [expr {$yUpper + 2.75}]
@@ -383,9 +383,9 @@ for {set k 0} {$k < 80} {incr k} {
     }
 }
 rect metal1 21.85 [expr {$headBottom - 0.145}] 24.23 [expr {$headBottom + 0.145}]
-tie VREFC 22.0 $headBottom
+anchor VREFC 22.0 $headBottom
 rect metal1 118.57 [expr {$headBottom - 0.145}] 123.35 [expr {$headBottom + 0.145}]
-tie VREF 123.2 $headBottom
+anchor VREF 123.2 $headBottom
 
 set cap [device cap_cmim w 57.7 l 57.7 wmax 60 lmax 60]
 place XC1 $cap 31.0 $yBar
@@ -396,14 +396,14 @@ rect metal6 59.0 25.0 63.4 37.0
 # bottom plates to the VSS trunk
 rect metal5 0.3 10.0 2.0 52.0
 foreach y {12.0 21.0 31.0 41.0 50.0} {
-    tie VSS 0.8 $y metal5
+    anchor VSS 0.8 $y metal5
 }
 
 # top plates down to the VREF trunk
 rect metal6 119.5 29.2 124.2 32.4
 pad via5 123.2 31.5 0.31
 rect metal5 122.7 29.8 123.7 32.0
-tie VREF 123.2 30.3 metal5
+anchor VREF 123.2 30.3 metal5
 
 trunk VREF 123.2
 
@@ -467,7 +467,7 @@ rect metal5 100.0 59.8 117.0 65.5
 rect metal6 120.8 77.6 126.0 80.2
 pad via5 125.2 78.9 0.31
 rect metal5 124.7 77.4 125.7 79.5
-tie TMR 125.2 77.75 metal5
+anchor TMR 125.2 77.75 metal5
 
 trunk TMR 125.2
 trunk TB 40.5
@@ -481,7 +481,7 @@ trunk MID 47.5
 
 foreach row {P1 P2} {
     foreach x {26.7 51.4 76.2 101.0 126.0} {
-        ptie $row $x
+        row_tie $row $x
     }
 }
 
@@ -495,7 +495,7 @@ rect nwell 74.0 [expr {$yP3 - 3.9}] 80.0 [expr {$yP3 + 4.5}]
 # kick capacitor over the startup devices, top plate to VDD
 place XCC [device cap_cmim w 18 l 18] 11.8 104.6
 rect metal5 2.6 93.8 3.4 95.2
-tie ARM 3.0 94.2 metal5
+anchor ARM 3.0 94.2 metal5
 rect metal6 10.0 104.0 12.0 [expr {$yUpper + 3.3}]
 pad via5 11.0 140.9 0.31
 rect metal5 10.4 140.3 11.6 142.2
@@ -511,13 +511,13 @@ trunk ARM 3.0
 ptap 0.3 1.7 1.3 129.0
 ptap 0.3 1.7 122.0 2.5
 foreach y {2.1 20.0 40.0 60.0 70.0 80.0 90.0 100.0 110.0 120.0 128.0} {
-    tie VSS 0.8 $y
+    anchor VSS 0.8 $y
 }
 
 # every nMOS within 20 um of a tie
 foreach row {R1 R2 R3 R4 R5 R6} {
     foreach x {26.7 51.4 76.2 101.0 126.0} {
-        ptie $row $x
+        row_tie $row $x
     }
 }
 
