@@ -4,10 +4,12 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 CTRL_VVP := build/ctrl/wavzero_ctrl.vvp
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
 
-.PHONY: all setup netlists range ctrl logic test pytest signoff demo crossings testbus_200 tc_30 clean
+.PHONY: all setup netlists range ctrl layout logic test pytest signoff demo crossings testbus_200 tc_30 clean
 
-all: netlists ctrl
+all: netlists range ctrl layout
 
 netlists: $(NETLISTS)
 
@@ -22,9 +24,27 @@ build/xschem/%.spice: xschem/%.sch
 	  -o build/xschem $<
 	@test -s $@ || { echo "no netlist for $<"; exit 1; }
 
+# the core's netlist holds its five blocks
+build/xschem/wavzero_core.spice: $(filter-out xschem/wavzero_core.sch,$(wildcard xschem/*.sch xschem/*.sym))
+
 # every hv MOS inside the kit's stated model range
 range: netlists
 	python3 scripts/model_range.py $(NETLISTS)
+
+# Core layout: Magic draws it, then KLayout adds the rhigh layers that Magic
+# leaves out and renders the picture that doc/wavzero_core_layout.png copies.
+layout: build/layout/wavzero_core.gds doc/wavzero_core_layout.png
+
+build/layout/wavzero_core.gds: layout/wavzero_core.tcl layout/wavzero_core.py
+	@mkdir -p build/layout
+	rm -f build/layout/wavzero_core_magic.gds
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) \
+	  $(CURDIR)/layout/wavzero_core.tcl </dev/null >magic.log 2>&1
+	@test -s build/layout/wavzero_core_magic.gds || { tail -20 build/layout/magic.log; exit 1; }
+	$(PYTHON_EXE) layout/wavzero_core.py build/layout/wavzero_core_magic.gds $@ build/layout/wavzero_core.png
+
+doc/wavzero_core_layout.png: build/layout/wavzero_core.gds
+	cp build/layout/wavzero_core.png $@
 
 # Python packages of the scripts and tests
 setup:
@@ -47,6 +67,7 @@ pytest: setup
 	python3 -m pytest -q tests
 
 signoff: all
+	signoff run signoff/wavzero_core.toml
 	signoff run signoff/wavzero.toml
 
 # The whole circuit at the typical corner
