@@ -33,11 +33,29 @@ C {devices/lab_pin.sym} 200 190 0 1 {name=l14 sig_type=std_logic lab=N7}
 C {sg13g2_pr/rhigh.sym} 460 160 0 0 {name=R8 w=0.5u l=520u model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 460 130 0 1 {name=l15 sig_type=std_logic lab=N7}
 C {devices/lab_pin.sym} 460 190 0 1 {name=l16 sig_type=std_logic lab=VREF}
-T {TWO MIM, EACH UNDER THE MIM.g AREA} 200 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 200 320 0 0 {name=C1 model=cap_cmim w=57.7u l=57.7u m=1 spiceprefix=X}
+T {EIGHT MIM, 30 UM SQUARES AT MOST} 200 260 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 200 320 0 0 {name=C1 model=cap_cmim w=28.85u l=28.85u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 290 0 1 {name=l17 sig_type=std_logic lab=VREF}
 C {devices/lab_pin.sym} 200 350 0 1 {name=l18 sig_type=std_logic lab=VSS}
-T {5 pF, 3330 um2} 140 365 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 460 320 0 0 {name=C2 model=cap_cmim w=57.7u l=57.7u m=1 spiceprefix=X}
+T {1.25 pF each, 10 pF in all: TopMetal1 over a wider one needs slots} 140 365 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 460 320 0 0 {name=C2 model=cap_cmim w=28.85u l=28.85u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 460 290 0 1 {name=l19 sig_type=std_logic lab=VREF}
 C {devices/lab_pin.sym} 460 350 0 1 {name=l20 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 720 320 0 0 {name=C3 model=cap_cmim w=28.85u l=28.85u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 720 290 0 1 {name=l21 sig_type=std_logic lab=VREF}
+C {devices/lab_pin.sym} 720 350 0 1 {name=l22 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 980 320 0 0 {name=C4 model=cap_cmim w=28.85u l=28.85u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 980 290 0 1 {name=l23 sig_type=std_logic lab=VREF}
+C {devices/lab_pin.sym} 980 350 0 1 {name=l24 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1240 320 0 0 {name=C5 model=cap_cmim w=28.85u l=28.85u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1240 290 0 1 {name=l25 sig_type=std_logic lab=VREF}
+C {devices/lab_pin.sym} 1240 350 0 1 {name=l26 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1500 320 0 0 {name=C6 model=cap_cmim w=28.85u l=28.85u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1500 290 0 1 {name=l27 sig_type=std_logic lab=VREF}
+C {devices/lab_pin.sym} 1500 350 0 1 {name=l28 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1760 320 0 0 {name=C7 model=cap_cmim w=28.85u l=28.85u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1760 290 0 1 {name=l29 sig_type=std_logic lab=VREF}
+C {devices/lab_pin.sym} 1760 350 0 1 {name=l30 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 2020 320 0 0 {name=C8 model=cap_cmim w=28.85u l=28.85u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 290 0 1 {name=l31 sig_type=std_logic lab=VREF}
+C {devices/lab_pin.sym} 2020 350 0 1 {name=l32 sig_type=std_logic lab=VSS}
