@@ -33,13 +33,15 @@ range: netlists
 
 # Core layout: Magic draws it, then KLayout adds the rhigh layers that Magic
 # leaves out and renders the picture that doc/wavzero_core_layout.png copies.
+# Any error in Magic's own DRC fails the Magic step, and the old GDS is removed
+# first so that no stale layout is left for signoff.
 layout: build/layout/wavzero_core.gds doc/wavzero_core_layout.png
 
 build/layout/wavzero_core.gds: layout/wavzero_core.tcl layout/wavzero_core.py
 	@mkdir -p build/layout
-	rm -f build/layout/wavzero_core_magic.gds
+	rm -f $@ build/layout/wavzero_core_magic.gds
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) \
-	  $(CURDIR)/layout/wavzero_core.tcl </dev/null >magic.log 2>&1
+	  $(CURDIR)/layout/wavzero_core.tcl </dev/null >magic.log 2>&1 || { tail -20 magic.log; exit 1; }
 	@test -s build/layout/wavzero_core_magic.gds || { tail -20 build/layout/magic.log; exit 1; }
 	$(PYTHON_EXE) layout/wavzero_core.py build/layout/wavzero_core_magic.gds $@ build/layout/wavzero_core.png
 

@@ -27,7 +27,7 @@ view.set_config("grid-visible", "false")
 view.load_layout(target)
 view.max_hier()
 view.add_missing_layers()
-shown = {(1, 0), (5, 0), (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0), (36, 0), (31, 0)}
+shown = {(1, 0), (5, 0), (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0), (134, 0), (36, 0), (31, 0)}
 layer = view.begin_layers()
 while not layer.at_end():
     props = layer.current()

@@ -42,6 +42,12 @@ proc device {generator args} {
     return $made($key)
 }
 
+# TopVia2 with the TopMetal2 that TM2.a wants around it
+proc topvia {x y} {
+    pad metal7 $x $y 1.0
+    pad via6 $x $y 0.95
+}
+
 proc place {name cell x y} {
     getcell $cell child 0 0 parent [um $x] [um $y]
     identify $name
@@ -368,7 +374,8 @@ trunk S1 72.0
 trunk S2 73.0
 
 # FILTER
-# Eighty 52 um rhigh bars in series under two 57.7 um cap_cmim, whose bottom plates are VSS.
+# Eighty 52 um rhigh bars in series under eight 28.85 um cap_cmim (two rows of four),
+# whose bottom plates are one VSS sheet of metal5.
 
 set bar [device rhigh w 0.5 l 52 bar 0 guard 0 vias 0]
 set yBar 31.0
@@ -384,28 +391,44 @@ for {set k 0} {$k < 80} {incr k} {
 }
 rect metal1 21.85 [expr {$headBottom - 0.145}] 24.23 [expr {$headBottom + 0.145}]
 anchor VREFC 22.0 $headBottom
-rect metal1 118.57 [expr {$headBottom - 0.145}] 123.35 [expr {$headBottom + 0.145}]
-anchor VREF 123.2 $headBottom
+rect metal1 118.57 [expr {$headBottom - 0.145}] 124.15 [expr {$headBottom + 0.145}]
+anchor VREF 124.0 $headBottom
 
-set cap [device cap_cmim w 57.7 l 57.7 wmax 60 lmax 60]
-place XC1 $cap 31.0 $yBar
-place XC2 $cap 91.4 $yBar
-rect metal5 60.0 10.0 62.4 52.0
-rect metal6 59.0 25.0 63.4 37.0
-
-# bottom plates to the VSS trunk
-rect metal5 0.3 10.0 2.0 52.0
-foreach y {12.0 21.0 31.0 41.0 50.0} {
+# capacitor array
+# The pitch of 30.1 um keeps the top plates 1.64 um apart (TM1.b).
+set cap [device cap_cmim w 28.85 l 28.85]
+set capX {16.575 46.675 76.775 106.875}
+set capY {16.575 46.675}
+set k 1
+foreach y $capY {
+    foreach x $capX {
+        place XC$k $cap $x $y
+        incr k
+    }
+}
+rect metal5 0.3 1.55 121.9 61.7
+foreach y {5.0 12.0 21.0 31.0 41.0 50.0 58.0} {
     anchor VSS 0.8 $y metal5
 }
 
-# top plates down to the VREF trunk
-rect metal6 119.5 29.2 124.2 32.4
-pad via5 123.2 31.5 0.31
-rect metal5 122.7 29.8 123.7 32.0
-anchor VREF 123.2 30.3 metal5
+# top plates up to TopMetal2, then down to the VREF trunk
+# Magic's MIM.e takes any TopMetal1 that leaves a top plate for unrelated metal beside
+# the MIM, so the plates are joined in TopMetal2 alone.
+foreach y $capY {
+    foreach x $capX {
+        topvia $x $y
+    }
+    rect metal7 [expr {[lindex $capX 0] - 1.0}] [expr {$y - 1.0}] 125.0 [expr {$y + 1.0}]
+}
+rect metal7 123.0 [expr {[lindex $capY 0] - 1.0}] 125.0 [expr {[lindex $capY 1] + 1.0}]
+set y [lindex $capY 0]
+topvia 124.0 $y
+rect metal6 123.05 [expr {$y - 2.2}] 124.95 [expr {$y + 0.95}]
+rect metal5 123.7 [expr {$y - 2.75}] 124.3 [expr {$y - 1.1}]
+pad via5 124.0 [expr {$y - 1.4}] 0.31
+anchor VREF 124.0 [expr {$y - 2.6}] metal5
 
-trunk VREF 123.2
+trunk VREF 124.0
 
 # PRECHARGE
 # Timer, inverters, follower with its tail units and the T-switch, in two nMOS rows
@@ -464,7 +487,10 @@ foreach x {4.0 27.0 79.0} {
 # timer capacitor, its bottom plate strapped to the filter's
 place XCT [device cap_cmim w 26 l 26] 108.5 78.5
 rect metal5 100.0 59.8 117.0 65.5
-rect metal6 120.8 77.6 126.0 80.2
+topvia 119.0 80.6
+rect metal7 118.0 79.6 126.2 81.6
+topvia 125.2 80.6
+rect metal6 124.25 77.9 126.15 81.55
 pad via5 125.2 78.9 0.31
 rect metal5 124.7 77.4 125.7 79.5
 anchor TMR 125.2 77.75 metal5
@@ -496,7 +522,10 @@ rect nwell 74.0 [expr {$yP3 - 3.9}] 80.0 [expr {$yP3 + 4.5}]
 place XCC [device cap_cmim w 18 l 18] 11.8 104.6
 rect metal5 2.6 93.8 3.4 95.2
 anchor ARM 3.0 94.2 metal5
-rect metal6 10.0 104.0 12.0 [expr {$yUpper + 3.3}]
+topvia 11.0 112.0
+rect metal7 10.0 111.0 12.0 139.6
+topvia 11.0 138.6
+rect metal6 10.05 137.65 11.95 141.55
 pad via5 11.0 140.9 0.31
 rect metal5 10.4 140.3 11.6 142.2
 cut via4 11.0 140.7
@@ -527,7 +556,7 @@ wire_all
 
 # PORTS
 
-foreach {name x y} {VDD 127.4 93.0 VSS 0.8 64.0 VREF 123.2 50.0 VREFC 22.0 64.0 PG 64.0 100.0 NG 65.0 100.0} {
+foreach {name x y} {VDD 127.4 93.0 VSS 0.8 64.0 VREF 124.0 50.0 VREFC 22.0 64.0 PG 64.0 100.0 NG 65.0 100.0} {
     box values [um $x] [um $y] [um $x] [um $y]
     label $name c metal4
 }
@@ -540,10 +569,7 @@ gds write wavzero_core_magic.gds
 
 # MAGIC DRC
 # signoff runs the kit's KLayout deck, and Magic's own rules stop the build here. The GDS
-# is written first because Magic's full DRC style changes its GDS output. Two of
-# them are only reported: Magic applies the slot rule to TopMetal1 over a MIM, and takes
-# TopMetal1 that leaves a top plate for unrelated metal beside the MIM. The KLayout deck
-# exempts the first and measures the second from outside the MIM.
+# is written first because Magic's full DRC style changes its GDS output.
 
 drc style drc(full)
 drc on
@@ -551,12 +577,8 @@ drc check
 drc catchup
 set errors 0
 foreach {why boxes} [drc listall why] {
-    if {[string match "Metal6 maximum width*(Slt.c)" $why] || [string match "*unrelated metal6*(MIM.e)" $why]} {
-        puts "Magic DRC, reported only: [llength $boxes] x $why"
-    } else {
-        puts stderr "Magic DRC: [llength $boxes] x $why [lrange $boxes 0 2]"
-        incr errors [llength $boxes]
-    }
+    puts stderr "Magic DRC: [llength $boxes] x $why [lrange $boxes 0 2]"
+    incr errors [llength $boxes]
 }
 if {$errors > 0} {
     exit 1

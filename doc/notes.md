@@ -120,14 +120,16 @@ for the nominal device only, and every sample stays under the specification's 15
 
 The core is drawn by layout/wavzero_core.tcl with the kit's Magic generators, and `make layout` writes
 build/layout/wavzero_core.gds and the picture doc/wavzero_core_layout.png. Every pin rises in metal2 to
-a metal3 bus of its net over its row, and metal4 trunks join the rows. The area is 18083 um2 with
-1195 fF of wiring capacitance, and the core's own configuration passes DRC (the kit's KLayout deck),
-LVS and core_tc at 40.2, 34.3 and 47.0 ppm/C at tt, slow and fast (`signoff run
-signoff/wavzero_core.toml`).
+a metal3 bus of its net over its row, and metal4 trunks join the rows. The filter's eight 28.85 um
+capacitors stand in two rows of four over the rhigh meander, on one VSS sheet of metal5, and their top
+plates are joined in TopMetal2. The area is 18083 um2 with 1219 fF of wiring capacitance, and the core's
+own configuration passes DRC (the kit's KLayout deck), LVS and core_tc at 40.2, 34.3 and 47.0 ppm/C at
+tt, slow and fast, with the planted fault caught by LVS (`signoff run signoff/wavzero_core.toml -j 2`).
+Magic's own DRC, in its full style, finds no error, and any error fails `make layout`.
 
 - **Capacitors clamped to 30 um.** Magic's cap_cmim generator clamps w and l to its own wmax and lmax
-  of 30 um, so the filter's 57.7 um devices came out as 30 um squares. Fix: the script passes wmax and
-  lmax of 60. Each device stays at 3329 um2, under the 5625 um2 of rule MIM.g.
+  of 30 um, so the first filter's 57.7 um devices came out as 30 um squares until the script passed
+  larger limits. The eight 28.85 um devices are under the clamp and need no override.
 - **Finger width.** Called from a script, Magic's MOS generator takes w per finger (only its SPICE
   import divides w by nf), so w = 20 with nf = 2 drew two 20 um fingers. Fix: MC5 is drawn with w = 10
   and nf = 2.
@@ -142,19 +144,27 @@ signoff/wavzero_core.toml`).
 - **Magic's own DRC.** Magic's deck wants the metal of both layers drawn around each via, and counted
   3543 errors while the vias were painted as 0.3 um contacts that carry their own metal. Fix: 0.3 um
   metal pads with 0.2 um vias, which give the same GDS. A Via4 under the kick capacitor's MIM (MIM.i)
-  was moved out. Two kinds of error are only reported by the build: the slot rule (Slt.c) on TopMetal1
-  over the two 57.7 um MIMs, and MIM.e where a strap leaves a top plate across the MIM's rim. The kit's
-  KLayout deck exempts TopMetal1 over a MIM from the slot rule and measures MIM.e from outside the MIM,
-  and it finds neither.
+  was moved out.
+- **Slots over the filter.** Over each of the two 57.7 um MIMs of the first filter, TopMetal1 was wider
+  than the 30 um that Magic allows without slots (Slt.c). The filter is now eight 28.85 um devices, whose
+  top plates are 28.45 um wide, at a pitch of 30.1 um so that neighbouring plates keep the 1.64 um of
+  TM1.b.
+- **TopMetal1 leaving a top plate.** Magic flagged MIM.e (TopMetal1 within 0.6 um of a MIM) wherever a
+  TopMetal1 strap left a top plate across the MIM's rim, on the filter, timer and kick capacitors alike.
+  Its deck means to exempt metal joined to the plate, but in a test of two capacitors joined by one strap
+  and nothing else both rims were still flagged, with the capacitors as subcells and flattened alike. Fix: every top plate is
+  taken up through a TopVia2 inside the plate, joined in TopMetal2, and brought down through TopVia2 and
+  TopVia1 at least 1.64 um from the plate. The VREF trunk moved to x = 124 um for this.
 - **GDS after Magic's DRC.** Written after a check in Magic's full DRC style, the GDS lost the pSD of
   every rhigh, which the make step caught (no rhigh body with its implant). Fix: the script writes the
   GDS before its DRC.
 - **Stale core netlist.** Removing the wire loads from the five leaf schematics did not renetlist
   build/xschem/wavzero_core.spice, since its rule depends on wavzero_core.sch alone, and LVS would have
-  met the old loads as ideal capacitors. A clean build/xschem renetlisted it. The rule is not changed.
+  met the old loads as ideal capacitors. A clean build/xschem renetlisted it, and the core's
+  netlist now also depends on every leaf schematic and symbol.
 - **Whole-circuit benches on the extraction.** With the core's layout key in signoff/wavzero.toml, tc
-  and startup run on the extraction at tt (tc_ppm 40.2, startup 786 us and brown-out recovery 850 us
-  at 0 C with the 10 us ramp, `signoff sim` of each). The iq and stability benches (run at tt) stop
+  and startup run on the extraction at tt (tc_ppm 40.2, startup 794 us and brown-out recovery 859 us
+  at 0 C with the 10 us ramp, `signoff sim` of each on the eight-capacitor filter). The iq and stability benches (run at tt) stop
   with ".nodeset syntax error": their .nodeset lines reach core nets through spice/wavzero.spice, as in
   v(xa.xcore.xstack.a), and signoff renames inner nets of an extraction (x1.n to x1_n) only under a cell
   that the deck places itself. The testbus bench has the same lines and was not run. The iq bench also
