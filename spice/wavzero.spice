@@ -5,10 +5,10 @@ xcore VDD VSS VREF VREFC PG NG wavzero_core
 
 * LEVEL SHIFTERS
 * SPICE names are not case sensitive, so the VDD-domain copies carry an _h suffix
-xls_buf VDD VSS VDDD PG EN_BUF en_buf_h en_buf_hb lshift
-xls_selv VDD VSS VDDD PG SEL_V sel_v_h sel_v_hb lshift
-xls_imir VDD VSS VDDD PG EN_IMIR en_imir_h en_imir_hb lshift
-xls_seli VDD VSS VDDD PG SEL_I sel_i_h sel_i_hb lshift
+xls_buf VDD VSS PG EN_BUF en_buf_h en_buf_hb lshift
+xls_selv VDD VSS PG SEL_V sel_v_h sel_v_hb lshift
+xls_imir VDD VSS PG EN_IMIR en_imir_h en_imir_hb lshift
+xls_seli VDD VSS PG SEL_I sel_i_h sel_i_hb lshift
 
 * TEST PATH
 xbuf VDD VSS PG VREF buf en_buf_h en_buf_hb tbuf

@@ -13,7 +13,6 @@ L 4 80 60 -80 60 {}
 L 4 -80 60 -80 -60 {}
 B 5 -2.5 -82.5 2.5 -77.5 {name=VDD dir=inout}
 B 5 -2.5 77.5 2.5 82.5 {name=VSS dir=inout}
-B 5 -102.5 -42.5 -97.5 -37.5 {name=VDDD dir=inout}
 B 5 -102.5 -2.5 -97.5 2.5 {name=PG dir=in}
 B 5 -102.5 37.5 -97.5 42.5 {name=IN dir=in}
 B 5 97.5 -22.5 102.5 -17.5 {name=OUT dir=out}
@@ -22,8 +21,6 @@ L 4 0 -80 0 -60 {}
 T {VDD} 5 -55 0 0 0.2 0.2 {}
 L 4 0 80 0 60 {}
 T {VSS} 5 40 0 0 0.2 0.2 {}
-L 4 -100 -40 -80 -40 {}
-T {VDDD} -75 -47 0 0 0.2 0.2 {}
 L 4 -100 0 -80 0 {}
 T {PG} -75 -7 0 0 0.2 0.2 {}
 L 4 -100 40 -80 40 {}

@@ -31,28 +31,28 @@ C {devices/lab_pin.sym} 2560 30 0 1 {name=l39 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2560 0 0 1 {name=l40 sig_type=std_logic lab=VSS}
 T {holds the pair off, minimum} 2480 45 0 0 0.2 0.2 {}
 T {INPUT PAIR AND MIRROR LOAD} 200 100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 160 0 0 {name=MI1 l=10u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 160 0 0 {name=MI1 l=10u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 130 0 1 {name=l41 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 180 160 0 0 {name=l42 sig_type=std_logic lab=INP}
 C {devices/lab_pin.sym} 220 190 0 1 {name=l43 sig_type=std_logic lab=V1}
 C {devices/lab_pin.sym} 220 160 0 1 {name=l44 sig_type=std_logic lab=VDD}
-T {200 um2, 0.45 mV sigma, well on VDD} 140 205 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 460 160 0 0 {name=MI2 l=10u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {200 um2 in two fingers, 0.45 mV sigma, well on VDD} 140 205 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 460 160 0 0 {name=MI2 l=10u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 480 130 0 1 {name=l45 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 440 160 0 0 {name=l46 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 480 190 0 1 {name=l47 sig_type=std_logic lab=D2}
 C {devices/lab_pin.sym} 480 160 0 1 {name=l48 sig_type=std_logic lab=VDD}
 T {matches MI1, gate on OUT} 400 205 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 720 160 0 0 {name=ML1 l=30u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 160 0 0 {name=ML1a l=10u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 740 130 0 1 {name=l49 sig_type=std_logic lab=V1}
 C {devices/lab_pin.sym} 700 160 0 0 {name=l50 sig_type=std_logic lab=D2}
-C {devices/lab_pin.sym} 740 190 0 1 {name=l51 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 740 190 0 1 {name=l51 sig_type=std_logic lab=ML1S1}
 C {devices/lab_pin.sym} 740 160 0 1 {name=l52 sig_type=std_logic lab=VSS}
-T {300 um2, load share 0.4 mV} 660 205 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 980 160 0 0 {name=ML2 l=30u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {three 10u in series, 300 um2, load share 0.4 mV} 660 205 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 980 160 0 0 {name=ML2a l=10u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1000 130 0 1 {name=l53 sig_type=std_logic lab=D2}
 C {devices/lab_pin.sym} 960 160 0 0 {name=l54 sig_type=std_logic lab=D2}
-C {devices/lab_pin.sym} 1000 190 0 1 {name=l55 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1000 190 0 1 {name=l55 sig_type=std_logic lab=ML2S1}
 C {devices/lab_pin.sym} 1000 160 0 1 {name=l56 sig_type=std_logic lab=VSS}
 T {matches ML1} 920 205 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1240 160 0 0 {name=MVO l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -72,13 +72,13 @@ C {devices/lab_pin.sym} 1780 190 0 1 {name=l123 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1780 160 0 1 {name=l124 sig_type=std_logic lab=VSS}
 T {holds D2 low, minimum} 1700 205 0 0 0.2 0.2 {}
 T {OUTPUT STAGE, 800 IP} 200 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 320 0 0 {name=MO1 l=2u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 320 0 0 {name=MO1 l=2u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 290 0 1 {name=l63 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 180 320 0 0 {name=l64 sig_type=std_logic lab=V1}
 C {devices/lab_pin.sym} 220 350 0 1 {name=l65 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 220 320 0 1 {name=l66 sig_type=std_logic lab=VSS}
-T {W/L 20 for gm at 100 pF} 140 365 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 460 320 0 0 {name=MO2 l=2u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {W/L 20 in four fingers, gm at 100 pF} 140 365 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 460 320 0 0 {name=MO2 l=2u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 480 290 0 1 {name=l67 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 440 320 0 0 {name=l68 sig_type=std_logic lab=PB}
 C {devices/lab_pin.sym} 480 350 0 1 {name=l69 sig_type=std_logic lab=OUT}
@@ -109,12 +109,12 @@ C {devices/lab_pin.sym} 1480 480 0 0 {name=l96 sig_type=std_logic lab=NB}
 C {devices/lab_pin.sym} 1520 510 0 1 {name=l97 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1520 480 0 1 {name=l98 sig_type=std_logic lab=VSS}
 T {diode at 4 IP} 1440 525 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1760 480 0 0 {name=MBM l=4u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1760 480 0 0 {name=MBM l=4u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1780 450 0 1 {name=l99 sig_type=std_logic lab=PB}
 C {devices/lab_pin.sym} 1740 480 0 0 {name=l100 sig_type=std_logic lab=NB}
 C {devices/lab_pin.sym} 1780 510 0 1 {name=l101 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1780 480 0 1 {name=l102 sig_type=std_logic lab=VSS}
-T {x10 of MBN} 1700 525 0 0 0.2 0.2 {}
+T {x10 of MBN, two fingers} 1700 525 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2020 480 0 0 {name=MBP l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2040 450 0 1 {name=l103 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2000 480 0 0 {name=l104 sig_type=std_logic lab=PB}
@@ -145,3 +145,24 @@ C {devices/capa.sym} 720 640 0 0 {name=CW3 m=1 value=10f footprint=1206 device="
 C {devices/lab_pin.sym} 720 610 0 1 {name=l119 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 720 670 0 1 {name=l120 sig_type=std_logic lab=VSS}
 T {estimated wire load} 660 685 0 0 0.2 0.2 {}
+T {LOWER PARTS OF THE SERIES STRINGS} 200 900 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 1000 0 0 {name=ML1b l=10u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 220 970 0 1 {name=lzML11t sig_type=std_logic lab=ML1S1}
+C {devices/lab_pin.sym} 180 1000 0 0 {name=lzML11g sig_type=std_logic lab=D2}
+C {devices/lab_pin.sym} 220 1030 0 1 {name=lzML11b sig_type=std_logic lab=ML1S2}
+C {devices/lab_pin.sym} 220 1000 0 1 {name=lzML11k sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 460 1000 0 0 {name=ML1c l=10u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 480 970 0 1 {name=lzML12t sig_type=std_logic lab=ML1S2}
+C {devices/lab_pin.sym} 440 1000 0 0 {name=lzML12g sig_type=std_logic lab=D2}
+C {devices/lab_pin.sym} 480 1030 0 1 {name=lzML12b sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 480 1000 0 1 {name=lzML12k sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 1000 0 0 {name=ML2b l=10u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 740 970 0 1 {name=lzML21t sig_type=std_logic lab=ML2S1}
+C {devices/lab_pin.sym} 700 1000 0 0 {name=lzML21g sig_type=std_logic lab=D2}
+C {devices/lab_pin.sym} 740 1030 0 1 {name=lzML21b sig_type=std_logic lab=ML2S2}
+C {devices/lab_pin.sym} 740 1000 0 1 {name=lzML21k sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 980 1000 0 0 {name=ML2c l=10u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1000 970 0 1 {name=lzML22t sig_type=std_logic lab=ML2S2}
+C {devices/lab_pin.sym} 960 1000 0 0 {name=lzML22g sig_type=std_logic lab=D2}
+C {devices/lab_pin.sym} 1000 1030 0 1 {name=lzML22b sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1000 1000 0 1 {name=lzML22k sig_type=std_logic lab=VSS}

@@ -102,7 +102,7 @@ C {devices/lab_pin.sym} 700 320 0 0 {name=l70 sig_type=std_logic lab=SEL_V}
 C {devices/lab_pin.sym} 740 350 0 1 {name=l71 sig_type=std_logic lab=TEST}
 C {devices/lab_pin.sym} 740 320 0 1 {name=l72 sig_type=std_logic lab=VSS}
 T {voltage gate, under 1 kohm} 660 365 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 980 320 0 0 {name=MV2 l=0.5u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 980 320 0 0 {name=MV2 l=0.5u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1000 290 0 1 {name=l73 sig_type=std_logic lab=TEST}
 C {devices/lab_pin.sym} 960 320 0 0 {name=l74 sig_type=std_logic lab=SEL_VB}
 C {devices/lab_pin.sym} 1000 350 0 1 {name=l75 sig_type=std_logic lab=BUF}
