@@ -465,7 +465,10 @@ mos XMS1N nmos 4 0.5 65.3 $yLow P2 MID EN FOUT
 mos XMS2N nmos 4 0.5 71.5 $yLow P2 VREF EN MID
 mos XMS3N nmos 4 0.5 77.7 $yLow P2 VREFC ENB MID
 
-mos XMTC pmos 0.45 20 14.5 $yP3 P3 TMR PG VDD
+# the timer's current source as its two series devices, joined in metal1
+mos XMTCb pmos 0.45 10 8.7 $yP3 P3 TMR PG -
+mos XMTCa pmos 0.45 10 20.3 $yP3 P3 - PG VDD
+rect metal1 13.75 [expr {$yP3 - 0.15}] 15.25 [expr {$yP3 + 0.15}]
 mos XMPL1 pmos 2 4 31.0 $yP3 P3 D1 D1 VDD
 mos XMPL2 pmos 2 4 38.0 $yP3 P3 FOUT D1 VDD
 mos XMI1P pmos 0.5 2 44.0 $yP3 P3 E1 TMR VDD

@@ -12,12 +12,12 @@ C {devices/ipin.sym} -100 -180 0 0 {name=p5 lab=ARM}
 C {devices/ipin.sym} -100 -150 0 0 {name=p6 lab=VREFC}
 C {devices/iopin.sym} -100 -120 0 0 {name=p7 lab=VREF}
 T {RELEASE TIMER} 200 -200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 0 0 0 {name=MTC l=20u w=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 220 30 0 1 {name=l1 sig_type=std_logic lab=TMR}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 0 0 0 {name=MTCa l=10u w=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 220 30 0 1 {name=l1 sig_type=std_logic lab=MTCS1}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l2 sig_type=std_logic lab=PG}
 C {devices/lab_pin.sym} 220 -30 0 1 {name=l3 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 220 0 0 1 {name=l4 sig_type=std_logic lab=VDD}
-T {about IP/4 into CT} 140 45 0 0 0.2 0.2 {}
+T {about IP/4 into CT, two 10u in series} 140 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 460 0 0 0 {name=CT model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 460 -30 0 1 {name=l5 sig_type=std_logic lab=TMR}
 C {devices/lab_pin.sym} 460 30 0 1 {name=l6 sig_type=std_logic lab=VSS}
@@ -178,3 +178,9 @@ C {devices/lab_pin.sym} 1520 830 0 1 {name=l119 sig_type=std_logic lab=VREFC}
 C {devices/lab_pin.sym} 1480 800 0 0 {name=l120 sig_type=std_logic lab=EN}
 C {devices/lab_pin.sym} 1520 770 0 1 {name=l121 sig_type=std_logic lab=MID}
 C {devices/lab_pin.sym} 1520 800 0 1 {name=l122 sig_type=std_logic lab=VDD}
+T {LOWER PARTS OF THE SERIES STRINGS} 200 1100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 1200 0 0 {name=MTCb l=10u w=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 220 1170 0 1 {name=lzMTC1t sig_type=std_logic lab=MTCS1}
+C {devices/lab_pin.sym} 180 1200 0 0 {name=lzMTC1g sig_type=std_logic lab=PG}
+C {devices/lab_pin.sym} 220 1230 0 1 {name=lzMTC1b sig_type=std_logic lab=TMR}
+C {devices/lab_pin.sym} 220 1200 0 1 {name=lzMTC1k sig_type=std_logic lab=VDD}
