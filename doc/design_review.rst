@@ -22,19 +22,24 @@ serious it is, what was changed, and the run that covers it. Figures quoted here
      - serious
      - Once drawn, the core's layout key goes into ``signoff/wavzero.toml`` and a second
        configuration of kind analog runs DRC, LVS and one row on the core.
-     - Not yet covered: the core is not drawn. Listed in ``signoff/pending`` as the drawn core.
+     - ``signoff/wavzero_core.toml`` (kind analog): DRC in the kit's KLayout deck, LVS, and row
+       core_tc on the extraction; the planted fault mr1_link_short (the MR1 links start one column
+       early and short SR to VSS) is caught by LVS. Every row of ``signoff/wavzero.toml`` simulates
+       the core's capacitance-only extraction.
    * - R2
      - The supply budget undercounted the core (3 IP in M4, 5 IP in the pairs).
      - serious
      - The stack carries 8 IP (2 IP in M4, 3 IP in each tail) and the loop 2 IP, with IP about
        13 nA at typical.
-     - Row iq; the iq bench prints the loop, stack, start-up and precharge currents beside idd_na.
+     - Row iq; the iq bench prints the drawn core's share (core_na, from a copy of the core on its
+       own supply) and the rest beside idd_na. The extraction carries no device names, so the split
+       into loop and stack comes from the schematic (design notes).
    * - R3
      - A test buffer on the sigma budget fails about one seed in five with 30 samples.
      - serious
      - Sigma under 0.9 mV in the test buffer's sizing.
      - Row testbus_error (30 samples at every corner and supply). The two 200-sample runs outside CI
-       are not run yet.
+       (``make testbus_200``) are not run yet.
    * - R4
      - Leakage of the released follower into the 12 Mohm filter node moves VREF hot.
      - serious
@@ -54,7 +59,7 @@ serious it is, what was changed, and the run that covers it. Figures quoted here
      - Every controller output is gated by the raw decode of TM, and RST_N is held low through every
        VDDD ramp.
      - Logic reset test from unknown flops; the top bench's case with VDDD ramped after VDD prints
-       idd_vddd_late_na (project row late_vddd_current, measured at slow only so far).
+       idd_vddd_late_na (project row late_vddd_current at every corner).
    * - R7
      - The precharge follower's stability was not shown.
      - serious
@@ -74,8 +79,10 @@ serious it is, what was changed, and the run that covers it. Figures quoted here
    * - R10
      - One 10 pF cap_cmim breaks the maximum MIM area.
      - minor
-     - Two 5 pF devices of 3330 um2 each.
-     - The filter schematic. The KLayout DRC check waits for the drawn core.
+     - Eight 1.25 pF devices of 832 um2 each (28.85 um squares), so that TopMetal1 over each also
+       stays under Magic's 30 um slot width.
+     - The drc check of ``signoff/wavzero_core.toml`` (the kit's KLayout deck), and Magic's own DRC,
+       which fails ``make layout`` on any error.
    * - R11
      - BREAK and SETTLE in cycles were sized for 1 MHz.
      - minor
@@ -95,7 +102,8 @@ serious it is, what was changed, and the run that covers it. Figures quoted here
      - With VDDD off (the radio asleep) only the shifters' fail-safe sets their outputs, and no bench
        ran that state.
      - serious
-     - Fail-safe level shifters whose outputs read off without VDDD.
+     - Level shifters whose outputs follow their inputs, so that an input held low by an unpowered
+       VDDD domain reads off.
      - The iq bench simulates a second copy with VDDD at 0 V from before the VDD ramp, reports the
        worse current as idd_na, and prints the highest shifter output (project row
        sleep_shifters_off).
@@ -162,24 +170,28 @@ serious it is, what was changed, and the run that covers it. Figures quoted here
    * - F5
      - Devices outside the kit's stated model range (L over 10 um, W over 10 um a finger).
      - serious
-     - Not fixed yet: series strings and fingers, then the TC re-centred.
-     - Not yet covered. Listed in ``signoff/pending``; a netlist check in make comes with the
-       repair.
+     - Series strings of 10 um devices for the pMOS units, the precharge timer's source and the
+       buffer's load pair, fingers for the wide devices, and a level shifter with no long
+       detector. The TC moved by 0.2 ppm/C at most, so it was not re-centred.
+     - ``make range`` (part of ``make all``) checks every hv MOS of the built netlists against the
+       kit's stated range and fails on any device outside it; its pytest cases hold a device at each
+       end of the range, one past each end, and garbled input.
    * - F6
      - When VDDD falls in a test mode the level shifters' latches hold, and the fail-safe detector
        is too slow for a short dip.
      - serious
-     - Not fixed yet: a faster detector shared by the four shifters.
-     - Not yet covered. Listed in ``signoff/pending``; a row on the time to every output off comes
-       with the repair.
+     - The latch and its detector are gone. Each shifter's input nMOS pulls a node that two loop
+       units of current pull up, so every output follows its input, and an input that falls with
+       VDDD turns its output off. In normal mode the node sits at VDD and draws nothing.
+     - Project row shifter_off (at most 5 us) from the shifter bench at every corner.
    * - F7
      - Some testbus mismatch samples at slow and 3.6 V reach the core's operating point only
        through the transient fallback, so they give no figure.
      - serious
-     - In part: the tester now holds the pin in normal mode, D2 is clamped in the off buffer, and
-       the testbus bench starts Newton near the enabled buffer. At slow and 3.6 V, 8 of 30 samples
-       still reach one mode's operating point only through ngspice's transient fallback.
-     - Row testbus_error, listed in ``signoff/pending`` at slow and 3.6 V.
+     - The cause was the level shifters' latches, which have two DC states each: a bench with the
+       four shifters replaced by fixed levels converged on all 30 samples. The static shifter of F6
+       has one state, and every sample now gives a figure at slow and 3.6 V.
+     - Row testbus_error with 30 samples at every corner and supply.
    * - F8
      - The vth0 bench extracts the maximum-gm threshold, about 300 mV above the threshold of the
        technique's subthreshold law.

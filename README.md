@@ -83,30 +83,43 @@ the mode change.
 | TEST | inout | to the padres node of sg13g2_IOPadAnalog |
 | EN_BUF, SEL_V, EN_IMIR, SEL_I | input | VDDD domain, active high, from wavzero_ctrl |
 
+## Layout
+
+The core (start-up, loop, stack, precharge and filter) is drawn as one cell, wavzero_core, by the
+Magic script layout/wavzero_core.tcl with the kit's device generators. It measures 18083 um2, is clean
+in the kit's KLayout deck and in Magic's own, and matches its schematic in LVS. `make layout` builds the
+GDS in build/layout and the picture below.
+
+![wavzero_core layout](doc/wavzero_core_layout.png)
+
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
-| xschem/ | leaf cells (startup, loop, stack, precharge, filter, tbuf, tmux, lshift), netlisted by make into build/xschem |
-| spice/ | wavzero_core.spice and wavzero.spice, the levels above the leaves |
+| xschem/ | leaf cells (startup, loop, stack, precharge, filter, tbuf, tmux, lshift) and wavzero_core, the schematic that holds the five core blocks, netlisted by make into build/xschem |
+| spice/ | wavzero.spice, the level above the core and the test path |
+| layout/ | the Magic script of the core and its GDS post-step |
 | rtl/ | wavzero_ctrl.sv, the test-mode sequencer |
-| benches/ | one ngspice deck for each bench of signoff/wavzero.toml |
-| scripts/ | VTH0 extraction and its bench, the logic bench runner |
-| signoff/ | wavzero.toml, the locked wavzero.limits.toml, and pending |
-| tests/ | pytest cases, logic benches, cases/ for inputs we write |
-| doc/ | design review table and design notes |
+| benches/ | one ngspice deck for each bench of signoff/wavzero.toml, and crossings.toml for the runs outside CI |
+| scripts/ | VTH0 extraction and its bench, the model-range check, mismatch statistics, the logic bench runner |
+| signoff/ | wavzero.toml and wavzero_core.toml, their locked limits, and pending |
+| tests/ | pytest cases, logic benches, cases/ for inputs we write (planted faults in cases/faults) |
+| doc/ | design review table, design notes and the layout picture |
 
 ## Running it
 
-The project needs ngspice 45, xschem, Icarus Verilog, Python 3 with numpy, scipy and pytest, the
-IHP SG13G2 kit under $PDK_ROOT, and `signoff`, the project's sign-off tool (`signoff help`). Only a
-run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
-is on the list in signoff/pending.
+The project needs ngspice 45, xschem, Magic, Netgen, KLayout with its Python module ($PYTHON_EXE),
+Icarus Verilog, Python 3 with numpy, scipy and pytest, the IHP SG13G2 kit under $PDK_ROOT, and
+`signoff`, the project's sign-off tool (`signoff help`). Only a run whose last line is SIGNOFF PASS is
+signed off. SIGNOFF OPEN means that everything that failed is on the list in signoff/pending.
 
 The whole circuit at the typical corner (VREF, supply current and the test-bus readings):
 
     make demo
 
-The tests (pytest, then `signoff run signoff/wavzero.toml` whole):
+The tests (pytest, then `signoff run` whole on signoff/wavzero_core.toml and signoff/wavzero.toml):
 
     make test
+
+Runs too long for CI, whose results go in the design notes: `make crossings`, `make testbus_200` and
+`make tc_30`.

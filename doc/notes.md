@@ -163,13 +163,57 @@ Magic's own DRC, in its full style, finds no error, and any error fails `make la
   met the old loads as ideal capacitors. A clean build/xschem renetlisted it, and the core's
   netlist now also depends on every leaf schematic and symbol.
 - **Whole-circuit benches on the extraction.** With the core's layout key in signoff/wavzero.toml, tc
-  and startup run on the extraction at tt (tc_ppm 40.2, startup 794 us and brown-out recovery 859 us
-  at 0 C with the 10 us ramp, `signoff sim` of each on the eight-capacitor filter). The iq and stability benches (run at tt) stop
-  with ".nodeset syntax error": their .nodeset lines reach core nets through spice/wavzero.spice, as in
-  v(xa.xcore.xstack.a), and signoff renames inner nets of an extraction (x1.n to x1_n) only under a cell
-  that the deck places itself. The testbus bench has the same lines and was not run. The iq bench also
-  saves device currents of the core (@n.xa.xcore.xloop.xmp1a.nsg13_hv_pmos[ids]), which an extraction
-  does not have. Not fixed: the benches are unchanged.
+  and startup ran on the extraction at tt at once (tc_ppm 40.2, startup 794 us and brown-out recovery
+  859 us at 0 C with the 10 us ramp, `signoff sim` of each on the eight-capacitor filter). The iq,
+  stability and testbus benches stopped with ".nodeset syntax error" until their core nets took the
+  extraction's names (see the benches on the extracted core below).
+
+## Level shifters
+
+- **Latches held a test mode without VDDD.** The shifters were cross-coupled latches with a fail-safe
+  detector that a 100 um pMOS charged from about 0.6 nA, far too slowly for a short dip of VDDD (finding
+  F6), and both the detector's devices were past the model's range. Fix: each shifter is now static. Its
+  input nMOS pulls a node that a pMOS of two loop units (2 um by 10 um on PG) pulls up, and two inverters
+  and the current-limited output stages follow it. An input that falls with VDDD lets the node rise, so
+  the outputs go off without any detector, and in normal mode the node sits at VDD and draws no current.
+  The shifter bench lets VDDD fall over 1 us in buffered-VREF mode and reads 0.86, 0.71 and 0.97 us to
+  every output under 10% of VDD at tt, slow and fast (`signoff sim`, shifter bench, drawn core).
+- **A 0.4 um pull-up was thirty times too weak.** A first cut of the static shifter used a 0.4 um wide
+  pull-up, which the narrow-width shift of the hv pMOS left at about 0.4 nA, and the bench then read
+  18 us at fast. A pull-up of the loop's own width fixed it.
+- **The shifter bench first read a core still starting up.** With VDDD falling at 400 us, the core at
+  fast had not settled, PG sat at 3.15 V and the pull-up carried 0.7 nA. The bench now changes mode at
+  1.2 ms and lets VDDD fall at 1.5 ms.
+- **Mismatch samples without a figure.** At slow and 3.6 V, 8 of 30 testbus samples reached one mode's
+  operating point only through ngspice's transient fallback (finding F7). A bisection outside CI, with
+  one part of the circuit at a time replaced by fixed levels, cleared every sample only when the four
+  shifters were replaced: the latches have two DC states each. With the static shifters all 30 samples
+  give a figure there (testbus bench, slow, 3.6 V, `signoff sim` with 30 samples, drawn core:
+  mean plus 3 sigma 1.67 mV, largest sample error 1.14 mV).
+
+## Benches on the extracted core
+
+- **Nodesets through the wavzero level.** signoff renames the inner nets of an extraction (x1.n becomes
+  x1_n) only under a cell that a deck places itself. The testbus and stability benches reach the core
+  through spice/wavzero.spice, so their `.nodeset` lines now use the extraction's flat names
+  (xwz.xcore.xstack_a).
+- **Branch currents.** The extraction has no device names, so the iq bench no longer splits the core's
+  current by device. It runs a third copy of the core on its own supply and prints its share:
+  130.4 nA of 133.6 nA at tt (iq bench, drawn core). The split measured on the schematic before the core
+  was drawn was 26.3 nA in the loop and 104.2 nA in the stack.
+- **Late VDDD at 3.6 V.** At tt and 3.6 V the top bench reads 284 nA in its late-VDDD window
+  (1000 to 1090 us), against 129 nA at 3.0 V: the supply current is still falling from the start-up's
+  microamps at that time (1.3 uA at 920 us, 137 nA at 1100 us, waveform of that run by hand). The row is
+  judged at each corner's own supply; the slow start-up is finding F4, not repaired in this tree.
+
+## Planted faults
+
+- **tbuf_miller_cap** (signoff/wavzero.toml): the test buffer's Miller capacitor entered as 5 um by 5 um.
+  The buffer's phase margin reads -9.9 deg at tt (stability bench), so row buffer_stability fails.
+  A first candidate, the shifter's pull-up drawn at minimum width, was not caught: shifter_off still read
+  1.5 and 1.8 us at tt and fast, so it was not kept.
+- **mr1_link_short** (signoff/wavzero_core.toml): the MR1 links of the layout script start one column
+  early, which shorts SR to VSS; LVS catches it.
 
 ## Run time
 
