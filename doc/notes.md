@@ -217,7 +217,12 @@ Magic's own DRC, in its full style, finds no error, and any error fails `make la
 
 ## Run time
 
-On a clean clone with an empty HOME, `.ci/run` took 3 min 32 s of wall time on 8 cores (25 min of CPU),
-of which the spec check of `signoff run signoff/wavzero.toml` took 207 s. Its longest single runs were
-the top bench at slow, about 63 s each (the time from each run's deck to its log), now that the tester
-waits 750 us in each mode. pytest: 29 passed.
+The earlier tree, with the core still a schematic, took 3 min 32 s on a clean clone with an empty HOME.
+The clean-clone run of the drawn core (commit "Planted circuit fault: the test buffer's Miller capacitor
+with a digit dropped") started at 15:52 and had not ended 40 minutes later, while two design runs
+outside it shared the 8 cores. Its pytest (56 passed) and `signoff run signoff/wavzero_core.toml`
+(SIGNOFF PASS: DRC, LVS, core_tc and the planted layout fault) had ended; the whole-circuit run was in
+its top-bench runs, which now take about 3 min each (tt, one supply, with the extraction) against
+about 1 min before. The brown-out recovery at fast and 0 C read 1598 us in that run, over the 1000 us
+of the project row, and is listed in signoff/pending. No clean-clone run of this tree has ended, so
+none is recorded as passed.
