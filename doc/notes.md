@@ -219,10 +219,10 @@ Magic's own DRC, in its full style, finds no error, and any error fails `make la
 
 The earlier tree, with the core still a schematic, took 3 min 32 s on a clean clone with an empty HOME.
 The clean-clone run of the drawn core (commit "Planted circuit fault: the test buffer's Miller capacitor
-with a digit dropped") started at 15:52 and had not ended 40 minutes later, while two design runs
-outside it shared the 8 cores. Its pytest (56 passed) and `signoff run signoff/wavzero_core.toml`
-(SIGNOFF PASS: DRC, LVS, core_tc and the planted layout fault) had ended; the whole-circuit run was in
-its top-bench runs, which now take about 3 min each (tt, one supply, with the extraction) against
-about 1 min before. The brown-out recovery at fast and 0 C read 1598 us in that run, over the 1000 us
-of the project row, and is listed in signoff/pending. No clean-clone run of this tree has ended, so
-none is recorded as passed.
+with a digit dropped") started at 15:52 while two design runs outside it shared the 8 cores. pytest
+passed (56) and `signoff run signoff/wavzero_core.toml` ended SIGNOFF PASS. The spec check of
+`signoff run signoff/wavzero.toml` took 3028 s and failed: on the extraction the top transient at slow
+did not end within its 8 minutes, one testbus sample at slow timed out after 30 minutes and 8 more gave
+no value, the stability bench at tt and 2.5 V converged only through the transient fallback, the vth0
+bench's core deck still used schematic net names, and brown-out recovery at fast and 0 C read 1598 us.
+Each is listed in signoff/pending; none has been looked into yet.
