@@ -69,8 +69,6 @@ echo "shifter_out_max_v = $&lsmax"
 * The drawn core is simulated as its extraction, whose devices carry no
 * schematic names, so its branches are not split here.
 let core_na = -ic * 1e9
-let rest_na = idd_on - core_na
 echo "core_na = $&core_na"
-echo "test_path_and_shifters_na = $&rest_na"
 .endc
 .end

@@ -3,7 +3,7 @@ Wavzero shifter: VDDD falls in buffered-VREF test mode, every shifter output mus
 .include $ROOT/spice/wavzero.spice
 
 .param t_on=1.2m t_fall=1.5m t_end=1.55m
-.csparam t_fall_s={t_fall}
+.csparam t_fall_s={t_fall} t_end_s={t_end} t_check_s={t_fall-10u}
 
 * SUPPLIES
 vdd vdd 0 pwl(0 0 10u {vdd})
@@ -26,14 +26,15 @@ ctest test 0 100p
 .control
 set num_threads=1
 save v(xwz.en_buf_h) v(xwz.sel_v_h) v(xwz.en_imir_h) v(xwz.sel_i_h) v(vdd)
-tran 1u 1.55m
+tran 1u $&t_end_s
 let t_fall = t_fall_s
-let threshold = 0.1 * v(vdd)[length(v(vdd)) - 1]
+let vdd_end = v(vdd)[length(v(vdd)) - 1]
+let threshold = 0.1 * vdd_end
 
 * BEFORE THE FALL
-meas tran buf_on find v(xwz.en_buf_h) at=1.49m
-meas tran selv_on find v(xwz.sel_v_h) at=1.49m
-let high = 0.9 * v(vdd)[length(v(vdd)) - 1]
+meas tran buf_on find v(xwz.en_buf_h) at=$&t_check_s
+meas tran selv_on find v(xwz.sel_v_h) at=$&t_check_s
+let high = 0.9 * vdd_end
 if buf_on < high
   echo "shifter: EN_BUF never came on ($&buf_on V)"
   quit 1
@@ -46,7 +47,7 @@ end
 * LAST FALL OF ANY OUTPUT THROUGH 10% OF VDD
 let last_high = 0
 foreach node xwz.en_buf_h xwz.sel_v_h xwz.en_imir_h xwz.sel_i_h
-  meas tran v_before find v($node) at=1.49m
+  meas tran v_before find v($node) at=$&t_check_s
   if v_before > threshold
     let t_node = -1
     meas tran t_node when v($node)=$&threshold fall=last from=$&t_fall

@@ -4,6 +4,7 @@
 xcore VDD VSS VREF VREFC PG NG wavzero_core
 
 * LEVEL SHIFTERS
+* They take their inputs' levels alone, so nothing at this level uses VDDD.
 * SPICE names are not case sensitive, so the VDD-domain copies carry an _h suffix
 xls_buf VDD VSS PG EN_BUF en_buf_h en_buf_hb lshift
 xls_selv VDD VSS PG SEL_V sel_v_h sel_v_hb lshift

@@ -22,7 +22,7 @@ C {devices/lab_pin.sym} 20 170 0 1 {name=lmnxt sig_type=std_logic lab=off}
 C {devices/lab_pin.sym} -20 200 0 0 {name=lmnxg sig_type=std_logic lab=IN}
 C {devices/lab_pin.sym} 20 230 0 1 {name=lmnxb sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 200 0 1 {name=lmnxk sig_type=std_logic lab=VSS}
-T {beats MPX a hundredfold at VDDD 1.08 V, ss, 0 C} 60 180 0 0 0.2 0.2 {}
+T {wins over MPX from VDDD 1.08 V at ss, 0 C} 60 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 0 0 0 {name=MPY l=0.4u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 -30 0 1 {name=lmpyt sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 380 0 0 0 {name=lmpyg sig_type=std_logic lab=off}

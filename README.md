@@ -32,7 +32,7 @@ once it conducts, and a precharge follower drives VREF to VREFC until a timer re
 
 The core is drawn, so every row below simulates its capacitance-only extraction together with the test
 path's schematics ("extracted"). Figures come from the clean-clone CI run of this tree (`signoff run
-signoff/wavzero.toml`, whose top and fault runs had not ended when this table was written) or, where
+signoff/wavzero.toml`, which ended SIGNOFF FAIL) or, where
 marked, from `signoff sim` of one bench. Corners: tt (3.0 V, 27 C), slow (ss, 1.8 V, 0 C, high R and
 C) and fast (ff, 3.6 V, 70 C, low R and C). Rows marked "project row" are the project's own.
 
@@ -43,10 +43,10 @@ C) and fast (ff, 3.6 V, 70 C, low R and C). Rows marked "project row" are the pr
 | core alone, temperature coefficient | at most 150 ppm/C | 47.0 ppm/C | fast | met (extracted, wavzero_core configuration, CI) |
 | line sensitivity, 1.8 to 3.6 V at 27 C | at most 3000 ppm/V | 2159 ppm/V (1866 at tt) | fast | met (extracted, CI) |
 | output noise, 1 kHz to 10 MHz | at most 150 uV rms | 66.7 uV rms | fast | met (extracted, CI) |
-| start-up to 1%, 10 us and 1 ms ramps, 0 and 70 C | at most 1000 us | 759 us | see CI table | met (extracted, CI) |
+| start-up to 1%, 10 us and 1 ms ramps, 0 and 70 C | at most 1000 us | 759 us | tt, 10 us, 0 C | met (extracted, CI) |
 | brown-out recovery (project row) | at most 1000 us | 1598 us | fast, 0 C | unmet (extracted, CI), listed in signoff/pending |
 | test-bus error, mean and 3 sigma of 30 samples | within 5 mV | 1.67 mV at slow, 3.6 V | slow, 3.6 V | met there (extracted, `signoff sim`); every sample gives a figure |
-| supply current, normal mode, 3.0 V, 27 C | at most 200 nA | 133.6 nA | tt | met (extracted, `signoff sim` of iq) |
+| supply current, normal mode, 3.0 V, 27 C | at most 200 nA | 130.3 nA | tt | met (extracted, CI) |
 | shifter outputs off after VDDD falls (project row) | at most 5 us | 0.97 us | fast | met (`signoff sim` of shifter) |
 | VREF minus extracted VTH0 (stretch) | within 15 mV | -10.4 mV | slow | met (schematic, vth0 bench before the core was drawn) |
 | whole circuit, VREF | 0.75 to 1.35 V | 0.797 V (0.841 V at tt) | fast | met (extracted, CI, tt and fast) |
@@ -58,8 +58,7 @@ C) and fast (ff, 3.6 V, 70 C, low R and C). Rows marked "project row" are the pr
 | Verilog-A model agreement | at most 2 mV | | | not built |
 | controller through the stock OpenROAD flow | no violations, no negative slack | | | not built |
 
-The iq bench runs a copy of the core on its own supply: the core draws 130.4 nA of the 133.6 nA at
-tt. The top bench powers the circuit up, ramps VDDD late with RST_N high, then takes it through
+The iq bench runs a copy of the core on its own supply, which draws 130.4 nA at tt. The top bench powers the circuit up, ramps VDDD late with RST_N high, then takes it through
 TM = 01, 10 and back to 00 under the controller. The tester waits 37500 cycles of its 50 MHz clock
 (750 us) in each mode before it reads.
 

@@ -178,12 +178,12 @@ Magic's own DRC, in its full style, finds no error, and any error fails `make la
   the outputs go off without any detector, and in normal mode the node sits at VDD and draws no current.
   The shifter bench lets VDDD fall over 1 us in buffered-VREF mode and reads 0.86, 0.71 and 0.97 us to
   every output under 10% of VDD at tt, slow and fast (`signoff sim`, shifter bench, drawn core).
-- **A 0.4 um pull-up was thirty times too weak.** A first cut of the static shifter used a 0.4 um wide
-  pull-up, which the narrow-width shift of the hv pMOS left at about 0.4 nA, and the bench then read
-  18 us at fast. A pull-up of the loop's own width fixed it.
 - **The shifter bench first read a core still starting up.** With VDDD falling at 400 us, the core at
-  fast had not settled, PG sat at 3.15 V and the pull-up carried 0.7 nA. The bench now changes mode at
-  1.2 ms and lets VDDD fall at 1.5 ms.
+  fast had not settled, PG sat at 3.15 V, and a first pull-up of 0.4 um by 10 um carried 0.42 nA and
+  read 18 us. Widening the pull-up to 2 um moved that only to 5.3 us, which showed that the core, not
+  the pull-up, was the cause. The bench now changes mode at 1.2 ms and lets VDDD fall at 1.5 ms; with
+  the core settled, even a 0.3 um pull-up reads 1.5 and 1.8 us at tt and fast. The 2 um device of the
+  loop's width was kept.
 - **Mismatch samples without a figure.** At slow and 3.6 V, 8 of 30 testbus samples reached one mode's
   operating point only through ngspice's transient fallback (finding F7). A bisection outside CI, with
   one part of the circuit at a time replaced by fixed levels, cleared every sample only when the four
@@ -220,9 +220,10 @@ Magic's own DRC, in its full style, finds no error, and any error fails `make la
 The earlier tree, with the core still a schematic, took 3 min 32 s on a clean clone with an empty HOME.
 The clean-clone run of the drawn core (commit "Planted circuit fault: the test buffer's Miller capacitor
 with a digit dropped") started at 15:52 while two design runs outside it shared the 8 cores. pytest
-passed (56) and `signoff run signoff/wavzero_core.toml` ended SIGNOFF PASS. The spec check of
-`signoff run signoff/wavzero.toml` took 3028 s and failed: on the extraction the top transient at slow
+passed (56) and `signoff run signoff/wavzero_core.toml` ended SIGNOFF PASS. The whole run ended at 16:54 with exit code 2 and
+SIGNOFF FAIL for signoff/wavzero.toml. Its spec check took 3028 s and failed: on the extraction the top transient at slow
 did not end within its 8 minutes, one testbus sample at slow timed out after 30 minutes and 8 more gave
 no value, the stability bench at tt and 2.5 V converged only through the transient fallback, the vth0
 bench's core deck still used schematic net names, and brown-out recovery at fast and 0 C read 1598 us.
-Each is listed in signoff/pending; none has been looked into yet.
+Its fault check took 694 s and failed too, because the planted fault's row, buffer_stability, already
+fails without it. Each is listed in signoff/pending; none has been looked into yet.
