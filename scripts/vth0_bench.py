@@ -162,7 +162,10 @@ def sweep_csv(folder):
 
 # CORE OPERATING POINT
 
-def core_deck(header, netlist):
+def core_deck(header, netlist, flat):
+    # The schematic keeps the blocks as subcircuits (xcore.xstack.a); the
+    # extraction is flat and names their nets xstack_a, so the nodesets follow.
+    b = "_" if flat else "."
     return f"""vth0 operating point of wavzero_core
 .include {header}
 .include {netlist}
@@ -171,13 +174,13 @@ vdd vdd 0 {{vdd}}
 cref vref 0 {VREF_LOAD}
 * start the operating point near the conducting, released state
 .nodeset v(xcore.arm)=0 v(vref)=0.85 v(vrefc)=0.85 v(pg)={{vdd-0.75}} v(ng)=0.6
-+ v(xcore.xstack.a)=0.62 v(xcore.xstack.b)=0.75 v(xcore.xstack.s1)=0.12 v(xcore.xstack.s2)=0.22
-+ v(xcore.xloop.sr)=0.065 v(xcore.xpre.tmr)={{vdd}} v(xcore.xpre.en)=0 v(xcore.xpre.enb)={{vdd}}
-.save v(vref) v(xcore.arm) v(xcore.xpre.en)
++ v(xcore.xstack{b}a)=0.62 v(xcore.xstack{b}b)=0.75 v(xcore.xstack{b}s1)=0.12 v(xcore.xstack{b}s2)=0.22
++ v(xcore.xloop{b}sr)=0.065 v(xcore.xpre{b}tmr)={{vdd}} v(xcore.xpre{b}en)=0 v(xcore.xpre{b}enb)={{vdd}}
+.save v(vref) v(xcore.arm) v(xcore.xpre{b}en)
 .control
 op
 let arm = v(xcore.arm)
-let en = v(xcore.xpre.en)
+let en = v(xcore.xpre{b}en)
 if arm > 0.1
   echo "vth0: start-up kick still on in the core's operating point"
   quit 1
@@ -216,7 +219,8 @@ def main():
                 raise BenchError(f"no file {path}")
         # An extracted core is flat, so M4's drawn size is read from the schematic,
         # which LVS has matched to it.
-        source = netlist if "stack" in subcircuits(netlist.read_text()) else SCHEMATIC
+        flat = "stack" not in subcircuits(netlist.read_text())
+        source = SCHEMATIC if flat else netlist
         geometry = device_geometry(source)
         print(f"M4 of stack: w {geometry[0]}, l {geometry[1]}, ng {geometry[2]}")
         write_spiceinit(folder, header)
@@ -231,7 +235,7 @@ def main():
         print(f"fit residual {law.residual_rms_v * 1e3:.3f} mV rms")
 
         check_core(netlist)
-        vref = parse_vref(run_ngspice(folder, "vth0_core", core_deck(header, netlist)))
+        vref = parse_vref(run_ngspice(folder, "vth0_core", core_deck(header, netlist, flat)))
     except (BenchError, vth0.SweepError, OSError) as error:
         raise SystemExit(f"vth0_bench: {error}") from None
 
