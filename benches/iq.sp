@@ -40,7 +40,7 @@ cpgc pg_c 0 1p
 
 .control
 set num_threads=1
-save i(vdda) i(vddb) v(xa.en_buf_h) v(xa.sel_v_h) v(xa.en_imir_h) v(xa.sel_i_h) v(xb.en_buf_h) v(xb.sel_v_h) v(xb.en_imir_h) v(xb.sel_i_h)
+save v(vdda) i(vdda) i(vddb) v(xa.en_buf_h) v(xa.sel_v_h) v(xa.en_imir_h) v(xa.sel_i_h) v(xb.en_buf_h) v(xb.sel_v_h) v(xb.en_imir_h) v(xb.sel_i_h)
 save i(vddc)
 tran 1u 1.5m
 meas tran ia avg i(vdda) from=1.4m to=1.5m
@@ -64,6 +64,29 @@ echo "idd_na = $&idd"
 echo "idd_vddd_on_na = $&idd_on"
 echo "idd_vddd_off_na = $&idd_off"
 echo "shifter_out_max_v = $&lsmax"
+
+* POWER-UP
+* Below 1 V of VDD neither the core nor the test path is biased, and the outputs
+* follow the output stages' leakage there, so the peak is taken from 1 V on.
+let t_live = -1
+meas tran t_live when v(vdda)=1.0 rise=1
+if t_live < 1e-6 or t_live > 10e-6
+  echo "iq: no time at which VDD passes 1.0 V"
+  quit 1
+end
+let lspeak = 0
+foreach node xa.en_buf_h xa.sel_v_h xa.en_imir_h xa.sel_i_h xb.en_buf_h xb.sel_v_h xb.en_imir_h xb.sel_i_h
+  let vpk = -1
+  meas tran vpk max v($node) from=$&t_live
+  if vpk < 0
+    echo "iq: no power-up peak of $node"
+    quit 1
+  end
+  if vpk > lspeak
+    let lspeak = vpk
+  end
+end
+echo "shifter_powerup_max_v = $&lspeak"
 
 * SHARE OF THE CORE
 * The drawn core is simulated as its extraction, whose devices carry no

@@ -3,7 +3,7 @@ Design review
 
 The plan was read by reviewers who had no part in it, working concrete cases by hand with the kit's
 numbers. A second reading added four cases (S1 to S4). The first landing was then run at the corners,
-at the crossings of the specification's ranges and with 200 mismatch samples, which gave F1 to F8. Each case below names the failing case, how
+at the crossings of the specification's ranges and with 200 mismatch samples, which gave F1 to F8. Runs on the drawn core added D1. Each case below names the failing case, how
 serious it is, what was changed, and the run that covers it. Figures quoted here come from
 ``signoff sim`` runs of the named bench at the named corner.
 
@@ -203,3 +203,13 @@ serious it is, what was changed, and the run that covers it. Figures quoted here
        of the vth0 bench on the schematic); VTH0 0.846, 0.892 and 0.797 V, kappa 1.11, 1.12 and
        1.10 mV/K. The pytest cases recover a synthetic device of known VTH0, eta and kappa within
        1 mV.
+   * - D1
+     - With VDDD absent and PG not yet biased, the level shifters' input node stays low while VDD
+       ramps, so every output follows VDD (1.29 V for about 3 us of a 10 us ramp at tt, 0.72 V for
+       135 us of a 1 ms ramp), which enables the test buffer and closes the test gates during the
+       core's start.
+     - moderate
+     - A 20 fF MIM capacitor from VDD to the input node, so that it rides up with VDD until the
+       pull-up on PG takes over.
+     - Project row shifter_powerup (highest output from the time VDD passes 1.0 V, at most 0.1 V)
+       from the iq bench at every corner: 1.6 mV at slow (``signoff sim`` of iq).

@@ -23,6 +23,10 @@ C {devices/lab_pin.sym} -20 200 0 0 {name=lmnxg sig_type=std_logic lab=IN}
 C {devices/lab_pin.sym} 20 230 0 1 {name=lmnxb sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 200 0 1 {name=lmnxk sig_type=std_logic lab=VSS}
 T {wins over MPX from VDDD 1.08 V at ss, 0 C} 60 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 200 -200 0 0 {name=CUP model=cap_cmim w=3.65u l=3.65u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 200 -230 0 1 {name=lcupt sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 200 -170 0 1 {name=lcupb sig_type=std_logic lab=off}
+T {20 fF: off rides up with VDD, so every output stays low while PG is not yet biased} 240 -215 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 0 0 0 {name=MPY l=0.4u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 -30 0 1 {name=lmpyt sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 380 0 0 0 {name=lmpyg sig_type=std_logic lab=off}

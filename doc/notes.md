@@ -191,6 +191,18 @@ Magic's own DRC, in its full style, finds no error, and any error fails `make la
   give a figure there (testbus bench, slow, 3.6 V, `signoff sim` with 30 samples, drawn core:
   mean plus 3 sigma 1.67 mV, largest sample error 1.14 mV).
 
+- **Outputs high while VDD ramps.** With VDDD absent and PG not yet biased, the pull-up on PG is off
+  and nothing holds the shifter's input node, so it stays near VSS while VDD ramps and every output
+  follows VDD. A run by hand of the iq bench at tt read 1.29 V on every output for about 3 us of the
+  10 us ramp, and 0.72 V for 135 us of a 1 ms ramp, enough to enable the test buffer and close the test
+  gates while the core starts. Fix: a 20 fF MIM capacitor from VDD to that node, so it rides up with
+  VDD and the outputs stay low until PG takes over. The iq bench now prints the highest output from the
+  time VDD passes 1.0 V (project row shifter_powerup, at most 0.1 V): 1.6 mV at slow and 2.3 mV at tt
+  (`signoff sim` of iq, slow, and the run by hand at tt). Below 1 V the output stages' leakage still
+  lets an output follow VDD (0.50 V at 0.55 V of VDD, tt), where nothing is biased. The capacitor
+  slows the node's rise when VDDD falls: shifter_off reads 1.61 and 1.69 us at slow and fast
+  (`signoff sim` of shifter, drawn core).
+
 ## Benches on the extracted core
 
 - **Nodesets through the wavzero level.** signoff renames the inner nets of an extraction (x1.n becomes
