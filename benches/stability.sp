@@ -52,7 +52,11 @@ iinj_p 0 vrefc_p dc 0 ac 1n
 vinj drv_inj 0 dc 0 ac 1
 cinj drv_inj VREF 1
 
-* start every operating point near the conducting, released state of the core
+* Start every operating point near the conducting, released state of the core, and the buffer
+* near its enabled state. From the off buffer's guess, Newton, gmin and source stepping all fail
+* on the extracted core, and the fallback transient leaves VREF where the 1 F source holds it.
+.nodeset v(xwz.xbuf.tail)=1.78 v(xwz.xbuf.tu)=1.78 v(xwz.xbuf.v1)=0.67 v(xwz.xbuf.d2)=0.55
++ v(xwz.xbuf.pb)={vdd-0.82} v(xwz.xbuf.nb)=0.56 v(xwz.buf)=0.85 v(TEST)=0.85 v(PAD)=0.85
 .nodeset v(xwz.xcore.arm)=0 v(VREF)=0.85 v(xwz.VREFC)=0.85 v(xwz.PG)={vdd-0.75} v(xwz.ng)=0.6
 + v(xwz.xcore.xstack_a)=0.62 v(xwz.xcore.xstack_b)=0.75 v(xwz.xcore.xstack_s1)=0.12 v(xwz.xcore.xstack_s2)=0.22
 + v(xwz.xcore.xloop_sr)=0.065 v(xwz.xcore.xpre_tmr)={vdd} v(xwz.xcore.xpre_en)=0 v(xwz.xcore.xpre_enb)={vdd}

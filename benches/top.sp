@@ -105,6 +105,10 @@ csel_v sel_v 0 5f
 cen_imir en_imir 0 5f
 csel_i sel_i 0 5f
 
+* The extracted core's matrix factors about four times faster in KLU than in the default
+* Sparse 1.3, with the same figures to the last digit printed (slow, 1.8 V: 386 s against 98 s).
+.option klu
+
 .control
 set num_threads=1
 * d_cosim cuts an analog step at each controller edge, and at reltol 1e-5 a rejected cut step
