@@ -190,7 +190,9 @@ serious it is, what was changed, and the run that covers it. Figures quoted here
      - serious
      - The cause was the level shifters' latches, which have two DC states each: a bench with the
        four shifters replaced by fixed levels converged on all 30 samples. The static shifter of F6
-       has one state, and every sample now gives a figure at slow and 3.6 V.
+       has one state, and every sample now gives a figure at slow and 3.6 V. On the extracted core,
+       the testbus bench's guess for the stack sent other samples to the fallback and was removed;
+       two samples still reach one mode only through it (design notes).
      - Row testbus_error with 30 samples at every corner and supply.
    * - F8
      - The vth0 bench extracts the maximum-gm threshold, about 300 mV above the threshold of the

@@ -45,15 +45,17 @@ C) and fast (ff, 3.6 V, 70 C, low R and C). Rows marked "project row" are the pr
 | output noise, 1 kHz to 10 MHz | at most 150 uV rms | 66.7 uV rms | fast | met (extracted, CI) |
 | start-up to 1%, 10 us and 1 ms ramps, 0 and 70 C | at most 1000 us | 759 us | tt, 10 us, 0 C | met (extracted, CI) |
 | brown-out recovery (project row) | at most 1000 us | 1598 us | fast, 0 C | unmet (extracted, CI), listed in signoff/pending |
-| test-bus error, mean and 3 sigma of 30 samples | within 5 mV | 1.67 mV at slow, 3.6 V | slow, 3.6 V | met there (extracted, `signoff sim`); every sample gives a figure |
+| test-bus error, mean and 3 sigma of 30 samples | within 5 mV | 1.90 mV with 3.6 V | fast, 3.6 V | unmet: 3 of 180 runs give no figure, all at 2.5 V (extracted, `signoff sim`), listed in signoff/pending |
 | supply current, normal mode, 3.0 V, 27 C | at most 200 nA | 130.3 nA | tt | met (extracted, CI) |
 | shifter outputs off after VDDD falls (project row) | at most 5 us | 0.97 us | fast | met (`signoff sim` of shifter) |
 | VREF minus extracted VTH0 (stretch) | within 15 mV | -10.4 mV | slow | met (schematic, vth0 bench before the core was drawn) |
-| whole circuit, VREF | 0.75 to 1.35 V | 0.797 V (0.841 V at tt) | fast | met (extracted, CI, tt and fast) |
-| loop-current copy over IP (project row) | 9 to 11 | 10.33 | tt, fast | met (extracted, CI) |
-| VDD current with VDDD ramped late (project row) | at most 200 nA | 160 nA | fast | met (extracted, CI) |
-| VREF shift over each test mode's wait (project row) | within 1 mV | -0.33 mV | tt | met (extracted, CI) |
-| TEST in buffered mode minus normal-mode VREF (project row) | within 5 mV | 0.19 mV | tt | met (extracted, CI) |
+| whole circuit, VREF | 0.75 to 1.35 V | 0.797 V (0.841 V at tt, 0.882 V at slow) | fast | met (extracted, `signoff sim top` at every corner) |
+| loop-current copy over IP (project row) | 9 to 11 | 10.33 | every corner | met (extracted, `signoff sim top`) |
+| VDD current with VDDD ramped late (project row) | at most 200 nA | 160.5 nA | fast | met (extracted, `signoff sim top`) |
+| VREF shift over each test mode's wait (project row) | within 1 mV | -0.45 mV | slow | met (extracted, `signoff sim top`) |
+| TEST in buffered mode minus normal-mode VREF (project row) | within 5 mV | 1.01 mV | slow, 3.6 V | met (extracted, `signoff sim top`) |
+| test buffer phase margin, pad through the mux and unloaded | at least 45 deg | 65.3 deg | fast, 3.6 V | met (extracted, `signoff sim stability`) |
+| precharge follower phase margin | at least 45 deg | 89.6 deg | fast | met (extracted, `signoff sim stability`) |
 | controller bench failures and unknowns after reset | 0 | 0 and 0 | RTL | met |
 | Verilog-A model agreement | at most 2 mV | | | not built |
 | controller through the stock OpenROAD flow | no violations, no negative slack | | | not built |

@@ -205,11 +205,55 @@ Magic's own DRC, in its full style, finds no error, and any error fails `make la
   (1000 to 1090 us), against 129 nA at 3.0 V: the supply current is still falling from the start-up's
   microamps at that time (1.3 uA at 920 us, 137 nA at 1100 us, waveform of that run by hand). The row is
   judged at each corner's own supply; the slow start-up is finding F4, not repaired in this tree.
+- **Top transient too slow at slow.** The top bench took 368 s at slow and 1.8 V on its own
+  (`signoff sim top`, commit 01810d3) and did not end within its 8 minutes in the clean-clone run, which
+  shared the cores. The 0.2 us tmax sets about 25800 points at every corner, but it must stay: the
+  controller's clock comes from a d_osc, which schedules its edges from the analog time points, and with
+  a tmax of 5 us the controller never left normal mode (TEST at 0.45 V, copy ratio 0, that deck by hand).
+  The time went into Sparse 1.3 factoring the extracted core's matrix. Fix: the bench
+  selects KLU. By hand at slow and 1.8 V the run took 98 s against 386 s, with vref_v, copy_ratio,
+  idd_vddd_late_na and vref_mode_shift_mv the same to the digits printed. reltol stays at 1e-4 and the
+  bench has no nodeset.
+- **Stability bench operating point.** At tt and 2.5 V Newton, gmin and source stepping failed, and the
+  fallback transient left VREF at its nodeset of 0.85 V, where the 1 F injection capacitor holds it, 5.5 mV
+  from VREFC, so the loop gain had no unity-gain crossing. Cause: the buffer started from the off state's
+  guess, which the testbus bench had already met. Fix: the same nodesets for the buffer's nodes and the
+  pin as in testbus. Every operating point of the bench now converges without the fallback, a few through
+  gmin stepping, at every corner and supply of its rows.
+- **Testbus samples without a figure.** On the extraction, some samples of the row's draw reach an
+  operating point only through the fallback transient. At slow and 2.5 V sample 3 (seed 3) stalls there
+  at the pad's diode step, which ran into the 30-minute time-out in the clean-clone run. Its cause was
+  the nodeset of the stack, whose typical guesses miss the slow corner by up to 56 mV (xstack_a 0.676 V
+  against 0.62 V): with the solution of the core alone as the nodeset of its 12 named nets, Newton
+  converged at once. Fix: the stack has no nodeset. Sample 3 then converges at once. With 30 samples
+  at each corner and supply (`signoff sim testbus`, this tree), every sample gives a figure with
+  3.6 V, 1.88, 1.89 and 1.90 mV at slow, tt and fast, and none of those at slow and fast uses the
+  fallback. With 2.5 V these samples still reach one mode only through the fallback:
+
+  | condition | sample | mode | result |
+  |---|---|---|---|
+  | slow, 2.5 V | 7 | normal | no figure, VREF 2 mV or more from VREFC |
+  | tt, 2.5 V | 1 | loop current | no figure, VREFC moved 0.69 mV from normal mode |
+  | fast, 2.5 V | 18 | buffered | no figure, the fallback stopped (timestep too small) |
+  | fast, 2.5 V | 24 | normal | a figure that passed the bench's checks |
+
+  In normal and loop-current mode the guesses of 0.85 V for the pin and the buffer's output, which
+  buffered mode needs, are the suspects, since the tester holds the pin at 1.0 V there. By hand, sample 7 converged at once
+  without them, and a guess at 1.0 V failed as well. Applying those guesses in buffered mode alone
+  (each on a node joined to its net through a resistor switched by alterparam and reset) fixed both
+  samples but lost sample 5 at tt and 2.5 V and sample 6 at tt and 3.6 V, so it was not kept. Two other
+  changes were not kept either. An rshunt of 1 Tohm made sample 7 converge but moved VREF by 2.8 mV
+  through the 80 segments of the filter string. A DC sweep through the three modes, which starts
+  Newton at each mode from the one before, lost samples 24 and 25 at slow and 2.5 V at its first point.
+  Note that the extraction holds 80 nets that only capacitors reach (the bodies of the rhigh segments),
+  and the singular-matrix warnings of the failing runs name nodes of that string.
 
 ## Planted faults
 
 - **tbuf_miller_cap** (signoff/wavzero.toml): the test buffer's Miller capacitor entered as 5 um by 5 um.
-  The buffer's phase margin reads -9.9 deg at tt (stability bench), so row buffer_stability fails.
+  On the extracted core the buffer's phase margin reads -8.7 and -10.5 deg at tt with 2.5 and 3.6 V,
+  against 68.1 and 67.8 deg without the fault, so row buffer_stability fails (`signoff sim` of the
+  stability bench at tt on a scratch copy of commit b63db2f with the patch applied).
   A first candidate, the shifter's pull-up drawn at minimum width, was not caught: shifter_off still read
   1.5 and 1.8 us at tt and fast, so it was not kept.
 - **mr1_link_short** (signoff/wavzero_core.toml): the MR1 links of the layout script start one column
@@ -226,4 +270,4 @@ did not end within its 8 minutes, one testbus sample at slow timed out after 30 
 no value, the stability bench at tt and 2.5 V converged only through the transient fallback, the vth0
 bench's core deck still used schematic net names, and brown-out recovery at fast and 0 C read 1598 us.
 Its fault check took 694 s and failed too, because the planted fault's row, buffer_stability, already
-fails without it. Each is listed in signoff/pending; none has been looked into yet.
+fails without it. The top, testbus and stability failures are taken up under the benches on the extracted core above.
