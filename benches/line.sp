@@ -8,20 +8,20 @@ cpg pg 0 1p
 * start the operating point near the conducting, released state at 1.8 V, where the sweep begins
 .nodeset v(xdut.arm)=0 v(vref)=0.85 v(vrefc)=0.85 v(pg)=1.05 v(ng)=0.6
 + v(xdut.xstack.a)=0.62 v(xdut.xstack.b)=0.75 v(xdut.xstack.s1)=0.12 v(xdut.xstack.s2)=0.22
-+ v(xdut.xloop.sr)=0.065 v(xdut.xpre.tmr)=1.8 v(xdut.xpre.en)=0 v(xdut.xpre.enb)=1.8
++ v(xdut.xloop.sr)=0.065 v(xdut.xpre.tmr)=1.8 v(xdut.xpre.ef)=0 v(xdut.xpre.efb)=1.8
 
 .control
 set num_threads=1
-save v(vref) v(xdut.arm) v(xdut.xpre.en)
+save v(vref) v(xdut.arm) v(xdut.xpre.ef)
 dc vdd 1.8 3.6 0.05
 let armmax = vecmax(v(xdut.arm))
-let enmax = vecmax(v(xdut.xpre.en))
+let enmax = vecmax(v(xdut.xpre.ef))
 if armmax > 0.1
   echo "line: start-up kick still on (ARM $&armmax V): not the conducting state"
   quit 1
 end
 if enmax > 0.1
-  echo "line: precharge follower still on (EN $&enmax V): not the released state"
+  echo "line: precharge follower still on (EF $&enmax V): not the released state"
   quit 1
 end
 let vr = v(vref)

@@ -43,7 +43,7 @@ vtmr_p xpc.xpre.tmr 0 0
 iinj_p 0 vrefc_p dc 0 ac 1n
 .nodeset v(xpc.arm)=0 v(vref_p)=0.85 v(vrefc_p)=0.85 v(pg_p)={vdd-0.75} v(ng_p)=0.6
 + v(xpc.xstack.a)=0.62 v(xpc.xstack.b)=0.75 v(xpc.xstack.s1)=0.12 v(xpc.xstack.s2)=0.22
-+ v(xpc.xloop.sr)=0.065 v(xpc.xpre.en)={vdd} v(xpc.xpre.enb)=0 v(xpc.xpre.fout)=0.85
++ v(xpc.xloop.sr)=0.065 v(xpc.xpre.ef)={vdd} v(xpc.xpre.efb)=0 v(xpc.xpre.fout)=0.85
 
 * The buffer's feedback is a wire inside tbuf, so the loop is not cut. VREF is driven
 * through 1 F, open at DC so that the core sets the operating point, and the loop gain
@@ -55,12 +55,12 @@ cinj drv_inj VREF 1
 * start every operating point near the conducting, released state of the core
 .nodeset v(xwz.xcore.arm)=0 v(VREF)=0.85 v(xwz.VREFC)=0.85 v(xwz.PG)={vdd-0.75} v(xwz.ng)=0.6
 + v(xwz.xcore.xstack_a)=0.62 v(xwz.xcore.xstack_b)=0.75 v(xwz.xcore.xstack_s1)=0.12 v(xwz.xcore.xstack_s2)=0.22
-+ v(xwz.xcore.xloop_sr)=0.065 v(xwz.xcore.xpre_tmr)={vdd} v(xwz.xcore.xpre_en)=0 v(xwz.xcore.xpre_enb)={vdd}
++ v(xwz.xcore.xloop_sr)=0.065 v(xwz.xcore.xpre_tmr)={vdd} v(xwz.xcore.xpre_ef)=0 v(xwz.xcore.xpre_efb)={vdd}
 
 .control
 set num_threads=1
 option reltol=1e-4
-save v(VREF) v(xwz.buf) v(xwz.VREFC) v(xpc.xpre.fout) v(vrefc_p) v(xpc.arm) v(xpc.xpre.en)
+save v(VREF) v(xwz.buf) v(xwz.VREFC) v(xpc.xpre.fout) v(vrefc_p) v(xpc.arm) v(xpc.xpre.ef)
 
 * The core's operating point does not always converge from zero, and the fallback
 * transient of 10 us leaves the start-up and the precharge timer half way, so the
@@ -130,7 +130,7 @@ end
 op
 ac dec 40 10m 100meg
 let arm_p = v(xpc.arm)[0]
-let en_p = v(xpc.xpre.en)[0]
+let en_p = v(xpc.xpre.ef)[0]
 let hp = v(xpc.xpre.fout)/v(vrefc_p)
 let tp = hp/(1 - hp)
 let tpdb = db(tp)

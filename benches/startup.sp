@@ -11,22 +11,22 @@ cpg pg 0 1p
 * start the operating point near the conducting, released state
 .nodeset v(xdut.arm)=0 v(vref)=0.85 v(vrefc)=0.85 v(pg)={vdd-0.75} v(ng)=0.6
 + v(xdut.xstack.a)=0.62 v(xdut.xstack.b)=0.75 v(xdut.xstack.s1)=0.12 v(xdut.xstack.s2)=0.22
-+ v(xdut.xloop.sr)=0.065 v(xdut.xpre.tmr)={vdd} v(xdut.xpre.en)=0 v(xdut.xpre.enb)={vdd}
++ v(xdut.xloop.sr)=0.065 v(xdut.xpre.tmr)={vdd} v(xdut.xpre.ef)=0 v(xdut.xpre.efb)={vdd}
 
 .control
 set num_threads=1
-save v(vref) v(xdut.arm) v(xdut.xpre.en)
+save v(vref) v(xdut.arm) v(xdut.xpre.ef)
 
 * FINAL VALUE FROM THE CONDUCTING OPERATING POINT
 op
 let armmax = vecmax(v(xdut.arm))
-let enmax = vecmax(v(xdut.xpre.en))
+let enmax = vecmax(v(xdut.xpre.ef))
 if armmax > 0.1
   echo "startup: start-up kick still on (ARM $&armmax V): not the conducting state"
   quit 1
 end
 if enmax > 0.1
-  echo "startup: precharge follower still on (EN $&enmax V): not the released state"
+  echo "startup: precharge follower still on (EF $&enmax V): not the released state"
   quit 1
 end
 let vop = v(vref)

@@ -41,7 +41,7 @@ rtester drv_tester PAD 100
 + v(xwz.xbuf.pb)={vdd-0.82} v(xwz.xbuf.nb)=0.56 v(xwz.buf)=0.85 v(TEST)=0.85 v(PAD)=0.85
 + v(xwz.xcore.arm)=0 v(VREF)=0.85 v(xwz.VREFC)=0.85 v(xwz.PG)={vdd-0.75} v(xwz.ng)=0.6
 + v(xwz.xcore.xstack_a)=0.62 v(xwz.xcore.xstack_b)=0.75 v(xwz.xcore.xstack_s1)=0.12 v(xwz.xcore.xstack_s2)=0.22
-+ v(xwz.xcore.xloop_sr)=0.065 v(xwz.xcore.xpre_tmr)={vdd} v(xwz.xcore.xpre_en)=0 v(xwz.xcore.xpre_enb)={vdd}
++ v(xwz.xcore.xloop_sr)=0.065 v(xwz.xcore.xpre_tmr)={vdd} v(xwz.xcore.xpre_ef)=0 v(xwz.xcore.xpre_efb)={vdd}
 
 .control
 set num_threads=1

@@ -239,7 +239,7 @@ row lower $yLower {NG -1.9 A -2.5 B -3.1 VREFC -3.7}
 row R1 $yR1 {NG 1.8 PG 1.2 S1 0.6 S2 0.0 SR -0.6 VSS -1.2}
 row R2 $yR2 {NG 1.8 PG 1.2 S1 0.6 S2 0.0 SR -0.6 VSS -1.2}
 row R3 $yR3 {NG 1.8 PG 1.2 VREFC 0.6 SR -0.6 VSS -1.2}
-row R4 $yR4 {NG 1.8 ARM 1.2 PG 0.6 A 0.0 B -0.6 S1 -1.2 VSS -1.8}
+row R4 $yR4 {VDD 2.4 VREFC 1.8 ARM 1.2 PG 0.6 A 0.0 B -0.6 S1 -1.2 VSS -1.8 KN -2.4}
 row R5 $yR5 {VDD 4.0 B 3.0 D3 2.0 VREFC 1.0 D5 0.0 VSS -1.0 S2 -2.0 A -3.0 S1 -4.0}
 row R6 $yR6 {VREFC 1.2 S2 0.0 VSS -1.2}
 
@@ -431,20 +431,23 @@ anchor VREF 124.0 [expr {$y - 2.6}] metal5
 trunk VREF 124.0
 
 # PRECHARGE
-# Timer, inverters, follower with its tail units and the T-switch, in two nMOS rows
-# and one pMOS row between the filter and the stack.
+# Timer, follower with its tail units and the T-switch in two nMOS rows and one pMOS row
+# between the filter and the stack. The Schmitt trigger and the enable logic extend the
+# second and third rows to the right of the timer capacitor.
 
 set yP1 68.0
 set yP2 76.8
 set yP3 87.5
 
-row P1 $yP1 {NG 1.2 TB 0.0 VSS -1.2}
-row P2 $yP2 {TMR 4.8 ARM 4.0 E1 3.2 ENB 2.4 EN 1.6 TB 0.8 TAIL 0.0 VREFC -0.8 D1 -1.6 FOUT -2.4 MID -3.2 VREF -4.0 VSS -4.8}
-row P3 $yP3 {VDD 3.5 PG 2.7 TMR 2.1 D1 1.5 FOUT 0.9 E1 0.3 ENB -0.3 EN -0.9 TAIL -1.5 MID -2.1 VREF -2.7 VREFC -3.3 ARM -3.9}
+row P1 $yP1 {NG 1.2 TBK 0.6 TB 0.0 VSS -1.2}
+row P2 $yP2 {VDD 6.0 TMR 5.4 ARM 4.8 X 4.2 SN 3.6 NA 3.0 EFB 2.4 ES 1.8 ESB 1.2 EF 0.6 TB 0.0 TBK -0.6
+    TAIL -1.2 VREFC -1.8 D1 -2.4 FOUT -3.0 MID -3.6 VREF -4.2 VSS -4.8}
+row P3 $yP3 {VSS 6.5 NO 5.9 EFB 5.3 SP 4.7 X 4.1 VDD 3.5 PG 2.7 TMR 2.1 D1 1.5 FOUT 0.9 ES 0.3 ESB -0.3 EF -0.9
+    TAIL -1.5 MID -2.1 VREF -2.7 VREFC -3.3 ARM -3.9}
 
 dummy DP1a nmos 2 10 [col 0] $yP1 P1 VSS
 foreach name {XMTLa XMTLb XMTLc XMTLd XMTLe XMTLf XMTLg XMTLh} c {1 2 3 4 5 6 7 8} {
-    mos $name nmos 2 10 [col $c] $yP1 P1 TB NG VSS
+    mos $name nmos 2 10 [col $c] $yP1 P1 [expr {$c < 3 ? "TB" : "TBK"}] NG VSS
 }
 dummy DP1b nmos 2 10 [col 9] $yP1 P1 VSS
 
@@ -455,15 +458,13 @@ dummy DP2b nmos 10 10 [col 3] $yP2 P2 VSS
 
 set yHigh [expr {$yP2 + 2.8}]
 set yLow [expr {$yP2 - 3.0}]
-mos XMEN nmos 2 1 56.0 $yHigh P2 TAIL EN TB
+mos XMEN nmos 2 1 56.0 $yHigh P2 TAIL EF TB
 mos XMTR nmos 1 1 62.2 $yHigh P2 TMR ARM VSS
-mos XMI1N nmos 0.5 2 68.4 $yHigh P2 E1 TMR VSS
-mos XMI2N nmos 0.5 0.5 74.6 $yHigh P2 ENB E1 VSS
-mos XMI3N nmos 0.5 0.5 80.8 $yHigh P2 EN ENB VSS
-mos XMOFF3 nmos 0.5 0.5 59.1 $yLow P2 FOUT ENB VSS
-mos XMS1N nmos 4 0.5 65.3 $yLow P2 MID EN FOUT
-mos XMS2N nmos 4 0.5 71.5 $yLow P2 VREF EN MID
-mos XMS3N nmos 4 0.5 77.7 $yLow P2 VREFC ENB MID
+mos XMENK nmos 2 1 68.4 $yHigh P2 TAIL ARM TBK
+mos XMOFF3 nmos 0.5 0.5 59.1 $yLow P2 FOUT EFB VSS
+mos XMS1N nmos 4 0.5 65.3 $yLow P2 MID ES FOUT
+mos XMS2N nmos 4 0.5 71.5 $yLow P2 VREF ES MID
+mos XMS3N nmos 4 0.5 77.7 $yLow P2 VREFC ESB MID
 
 # the timer's current source as its two series devices, joined in metal1
 mos XMTCb pmos 0.45 10 8.7 $yP3 P3 TMR PG -
@@ -471,14 +472,11 @@ mos XMTCa pmos 0.45 10 20.3 $yP3 P3 - PG VDD
 rect metal1 13.75 [expr {$yP3 - 0.15}] 15.25 [expr {$yP3 + 0.15}]
 mos XMPL1 pmos 2 4 31.0 $yP3 P3 D1 D1 VDD
 mos XMPL2 pmos 2 4 38.0 $yP3 P3 FOUT D1 VDD
-mos XMI1P pmos 0.5 2 44.0 $yP3 P3 E1 TMR VDD
-mos XMI2P pmos 0.5 0.5 48.5 $yP3 P3 ENB E1 VDD
-mos XMI3P pmos 0.5 0.5 52.5 $yP3 P3 EN ENB VDD
-mos XMOFF1 pmos 0.5 0.5 56.5 $yP3 P3 D1 EN VDD
-mos XMOFF2 pmos 0.5 0.5 60.5 $yP3 P3 TAIL EN VDD
-mos XMS1P pmos 4 0.5 64.5 $yP3 P3 MID ENB FOUT
-mos XMS2P pmos 4 0.5 68.5 $yP3 P3 VREF ENB MID
-mos XMS3P pmos 4 0.5 72.5 $yP3 P3 VREFC EN MID
+mos XMOFF1 pmos 0.5 0.5 56.5 $yP3 P3 D1 EF VDD
+mos XMOFF2 pmos 0.5 0.5 60.5 $yP3 P3 TAIL EF VDD
+mos XMS1P pmos 4 0.5 64.5 $yP3 P3 MID ESB FOUT
+mos XMS2P pmos 4 0.5 68.5 $yP3 P3 VREF ESB MID
+mos XMS3P pmos 4 0.5 72.5 $yP3 P3 VREFC ES MID
 
 rect nwell 2.3 [expr {$yP3 - 3.9}] 80.0 [expr {$yP3 + 4.5}]
 ntap 3.0 [expr {$yP3 + 3.15}] 79.2 [expr {$yP3 + 3.85}]
@@ -499,13 +497,14 @@ rect metal5 124.7 77.4 125.7 79.5
 anchor TMR 125.2 77.75 metal5
 
 trunk TMR 125.2
+trunk TBK 39.5
 trunk TB 40.5
 trunk D1 41.5
 trunk FOUT 42.5
 trunk TAIL 43.5
-trunk EN 44.5
-trunk ENB 45.5
-trunk E1 46.5
+trunk EF 44.5
+trunk ESB 45.5
+trunk ES 46.5
 trunk MID 47.5
 
 foreach row {P1 P2} {
@@ -514,19 +513,96 @@ foreach row {P1 P2} {
     }
 }
 
-# STARTUP
+# Schmitt trigger on the timer, then the interlock that closes the T-switch only after
+# the follower is on and stops the follower only after the switch is open
+mos XMT1N nmos 0.5 5 137.0 $yHigh P2 SN TMR VSS
+mos XMT2N nmos 0.5 1 143.0 $yHigh P2 X TMR SN
+mos XMT3N nmos 0.3 5 149.0 $yHigh P2 SN X VDD
+foreach {name x d g s} {
+    XMA1N 154.0 ESB X NA
+    XMA2N 158.0 NA EF VSS
+    XMS4N 162.0 ES ESB VSS
+    XMO1N 166.0 EFB X VSS
+    XMO2N 170.0 EFB ES VSS
+    XMF4N 174.0 EF EFB VSS
+} {
+    mos $name nmos 0.5 0.5 $x $yHigh P2 $d $g $s
+}
+foreach x {146.0 165.0 177.0} {
+    row_tie P2 $x
+}
 
-mos XMSINK nmos 0.5 10 [col 0] $yR4 R4 ARM NG VSS
-mos XMINJ nmos 0.3 10 [col 1] $yR4 R4 PG ARM VSS
+mos XMT1P pmos 0.5 10 137.0 $yP3 P3 SP TMR VDD
+mos XMT2P pmos 0.5 1 145.0 $yP3 P3 X TMR SP
+mos XMT3P pmos 2 2.5 150.0 $yP3 P3 SP X VSS
+foreach {name x d g s} {
+    XMA1P 155.0 ESB X VDD
+    XMA2P 159.0 ESB EF VDD
+    XMS4P 163.0 ES ESB VDD
+    XMO1P 167.0 NO X VDD
+    XMO2P 171.0 EFB ES NO
+    XMF4P 175.0 EF EFB VDD
+} {
+    mos $name pmos 0.5 0.5 $x $yP3 P3 $d $g $s
+}
+
+trunk X 131.5
+trunk EFB 132.5
+
+# STARTUP
+# The VREFC sense and the kick in row R4 where the loop leaves it free, the keep string
+# at the right end of the pMOS row of the precharge.
+
+foreach name {XMSINKa XMSINKb XMSINKc} c {0 1 2} left {ARM - -} right {- - VSS} {
+    mos $name nmos 0.3 10 [col $c] $yR4 R4 $left VREFC $right
+    if {$c > 0} {
+        rect metal1 [expr {[col $c] - 7.34}] [expr {$yR4 - 0.1}] [expr {[col $c] - 5.06}] [expr {$yR4 + 0.1}]
+    }
+}
+mos XMKR nmos 0.3 10 [col 3] $yR4 R4 VDD ARM KN
+mos XMINJ nmos 0.3 10 [col 4] $yR4 R4 PG KN VSS
+mos XMKN nmos 0.3 1 [col 9] $yR4 R4 KN KN VSS
 mos XMLEAK pmos 2 0.5 76.5 $yP3 P3 ARM VDD VDD
 rect nwell 74.0 [expr {$yP3 - 3.9}] 80.0 [expr {$yP3 + 4.5}]
 
+foreach name {XMKEEPd XMKEEPc XMKEEPb XMKEEPa} x {184.0 195.6 207.2 218.8} left {ARM - - -} right {- - - VDD} {
+    mos $name pmos 0.3 10 $x $yP3 P3 $left PG $right
+    if {$x > 184.0} {
+        rect metal1 [expr {$x - 6.55}] [expr {$yP3 - 0.1}] [expr {$x - 5.05}] [expr {$yP3 + 0.1}]
+    }
+}
+
+rect nwell 130.8 [expr {$yP3 - 3.9}] 226.0 [expr {$yP3 + 4.5}]
+ntap 131.5 [expr {$yP3 + 3.15}] 225.2 [expr {$yP3 + 3.85}]
+foreach x {133.0 177.0 201.4} {
+    cut via1 $x [expr {$yP3 + 3.5}]
+    link P3 VDD $x [expr {$yP3 + 3.5}]
+}
+
+# supply-step capacitors on PG beside the stack, top plates to VDD
+set cap [device cap_cmim w 25.8 l 25.8]
+place XCPGa $cap 145.0 109.0
+place XCPGb $cap 173.0 109.0
+rect metal5 130.2 94.9 132.5 96.1
+rect metal5 158.0 100.0 160.0 118.0
+anchor PG 130.5 95.5 metal5
+topvia 145.0 120.0
+topvia 173.0 120.0
+rect metal7 126.4 119.0 174.0 121.0
+topvia 127.4 120.0
+rect metal6 126.45 117.3 128.35 120.95
+pad via5 127.4 118.3 0.31
+rect metal5 126.9 116.8 127.9 118.9
+anchor VDD 127.4 117.15 metal5
+trunk PG 130.5
+
 # kick capacitor over the startup devices, top plate to VDD
-place XCC [device cap_cmim w 18 l 18] 11.8 104.6
+place XCC [device cap_cmim w 8 l 8] 6.8 99.6
 rect metal5 2.6 93.8 3.4 95.2
 anchor ARM 3.0 94.2 metal5
-topvia 11.0 112.0
-rect metal7 10.0 111.0 12.0 139.6
+topvia 6.8 99.6
+rect metal7 5.8 98.6 12.0 100.6
+rect metal7 10.0 98.6 12.0 139.6
 topvia 11.0 138.6
 rect metal6 10.05 137.65 11.95 141.55
 pad via5 11.0 140.9 0.31

@@ -17,9 +17,9 @@ T {VSS} -75 -26 0 0 0.2 0.2 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=PG dir=inout}
 L 4 -100 0 -80 0 {}
 T {PG} -75 -6 0 0 0.2 0.2 {}
-B 5 -102.5 17.5 -97.5 22.5 {name=NG dir=in}
+B 5 -102.5 17.5 -97.5 22.5 {name=VREFC dir=in}
 L 4 -100 20 -80 20 {}
-T {NG} -75 14 0 0 0.2 0.2 {}
+T {VREFC} -75 14 0 0 0.2 0.2 {}
 B 5 -102.5 37.5 -97.5 42.5 {name=ARM dir=out}
 L 4 -100 40 -80 40 {}
 T {ARM} -75 34 0 0 0.2 0.2 {}

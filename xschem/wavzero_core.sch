@@ -14,7 +14,7 @@ C {startup.sym} 200 0 0 0 {name=xstart}
 C {devices/lab_pin.sym} 100 -40 0 0 {name=l1 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 100 -20 0 0 {name=l2 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 100 0 0 0 {name=l3 sig_type=std_logic lab=PG}
-C {devices/lab_pin.sym} 100 20 0 0 {name=l4 sig_type=std_logic lab=NG}
+C {devices/lab_pin.sym} 100 20 0 0 {name=l4 sig_type=std_logic lab=VREFC}
 C {devices/lab_pin.sym} 100 40 0 0 {name=l5 sig_type=std_logic lab=ARM}
 C {loop.sym} 600 0 0 0 {name=xloop}
 C {devices/lab_pin.sym} 500 -40 0 0 {name=l6 sig_type=std_logic lab=VDD}
