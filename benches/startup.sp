@@ -37,7 +37,24 @@ tran 1u 11.2m
 let vfinal = $vfinal
 let band = 0.01 * vfinal
 let err = abs(v(vref) - vfinal)
+
+* every measure starts from a sentinel, since a failed one keeps its old value
+let v_up = -1
+let t_in = -1
+let t_out = -1
+let peak_up = -1
+let peak_down = -1
+let ramp_end = ramp_s
 meas tran v_up find v(vref) at=4.19m
+meas tran t_in when err = $&band fall=last to=4.2m
+meas tran t_out when err = $&band fall=last
+meas tran peak_up max v(vref) from=$&ramp_end to=4.2m
+meas tran peak_down max v(vref) from=9.22m
+if v_up < 0 | t_in < 0 | t_out < 0 | peak_up < 0 | peak_down < 0
+  echo "startup: a measure found nothing"
+  quit 1
+end
+
 let vend = v(vref)[length(v(vref)) - 1]
 let off_up = abs(v_up - vfinal)
 let off_end = abs(vend - vfinal)
@@ -50,19 +67,24 @@ if off_end > band
   quit 1
 end
 
-meas tran t_in when err = $&band fall=last to=4.2m
 let settle = (t_in - ramp_s) * 1e6
 if settle < 0
   let settle = 0
 end
-meas tran t_out when err = $&band fall=last
 let recovery = (t_out - 9.22m) * 1e6
 if recovery < 0
   let recovery = 0
 end
-meas tran vref_dip_min min v(vref) from=4.2m to=9.22m
+
+* peak after the ramp and after the brown-out return, over the final value
+let peak = peak_up
+if peak_down > peak
+  let peak = peak_down
+end
+let overshoot = (peak / vfinal - 1) * 100
 echo "settle_us = $&settle"
 echo "brownout_recovery_us = $&recovery"
+echo "vref_overshoot_pct = $&overshoot"
 echo "vref_final_v = $&vfinal"
 .endc
 .end

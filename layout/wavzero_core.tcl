@@ -560,7 +560,7 @@ foreach name {XMSINKa XMSINKb XMSINKc} c {0 1 2} left {ARM - -} right {- - VSS} 
     }
 }
 mos XMKR nmos 0.3 10 [col 3] $yR4 R4 VDD ARM KN
-mos XMINJ nmos 0.3 10 [col 4] $yR4 R4 PG KN VSS
+mos XMINJ nmos 0.3 5 [col 4] $yR4 R4 PG KN VSS
 mos XMKN nmos 0.3 1 [col 9] $yR4 R4 KN KN VSS
 mos XMLEAK pmos 2 0.5 76.5 $yP3 P3 ARM VDD VDD
 rect nwell 74.0 [expr {$yP3 - 3.9}] 80.0 [expr {$yP3 + 4.5}]
@@ -597,12 +597,12 @@ anchor VDD 127.4 117.15 metal5
 trunk PG 130.5
 
 # kick capacitor over the startup devices, top plate to VDD
-place XCC [device cap_cmim w 8 l 8] 6.8 99.6
+place XCC [device cap_cmim w 10 l 10] 7.8 100.6
 rect metal5 2.6 93.8 3.4 95.2
 anchor ARM 3.0 94.2 metal5
-topvia 6.8 99.6
-rect metal7 5.8 98.6 12.0 100.6
-rect metal7 10.0 98.6 12.0 139.6
+topvia 7.8 100.6
+rect metal7 6.8 99.6 12.0 101.6
+rect metal7 10.0 99.6 12.0 139.6
 topvia 11.0 138.6
 rect metal6 10.05 137.65 11.95 141.55
 pad via5 11.0 140.9 0.31

@@ -10,10 +10,10 @@ C {devices/iopin.sym} -100 -240 0 0 {name=p3 lab=PG}
 C {devices/ipin.sym} -100 -210 0 0 {name=p4 lab=VREFC}
 C {devices/opin.sym} -100 -180 0 0 {name=p5 lab=ARM}
 T {LOOP-OFF SENSE} 200 -200 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 200 0 0 0 {name=CC model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 0 0 0 {name=CC model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 -30 0 1 {name=l1 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 200 30 0 1 {name=l2 sig_type=std_logic lab=ARM}
-T {0.1 pF lifts ARM on a supply step} 140 45 0 0 0.2 0.2 {}
+T {0.15 pF lifts ARM on a supply step} 140 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 460 0 0 0 {name=MLEAK l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 480 -30 0 1 {name=l3 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 440 0 0 0 {name=l4 sig_type=std_logic lab=VDD}
@@ -69,12 +69,12 @@ C {devices/lab_pin.sym} 480 490 0 1 {name=l39 sig_type=std_logic lab=KN}
 C {devices/lab_pin.sym} 440 520 0 0 {name=l40 sig_type=std_logic lab=KN}
 C {devices/lab_pin.sym} 480 550 0 1 {name=l41 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 480 520 0 1 {name=l42 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 720 520 0 0 {name=MINJ l=10u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 520 0 0 {name=MINJ l=5u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 740 490 0 1 {name=l43 sig_type=std_logic lab=PG}
 C {devices/lab_pin.sym} 700 520 0 0 {name=l44 sig_type=std_logic lab=KN}
 C {devices/lab_pin.sym} 740 550 0 1 {name=l45 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 740 520 0 1 {name=l46 sig_type=std_logic lab=VSS}
-T {one tenth of MKN into PG} 660 565 0 0 0.2 0.2 {}
+T {a fifth of MKN into PG} 660 565 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 980 520 0 0 {name=CPGa model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 980 490 0 1 {name=l47 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 980 550 0 1 {name=l48 sig_type=std_logic lab=PG}
