@@ -159,14 +159,29 @@ serious it is, what was changed, and the run that covers it. Figures quoted here
      - Row vref_mode_shift (VREF at the end of each mode's wait minus VREF before that mode, within
        1 mV) from the top bench at every corner.
    * - F4
-     - The start-up kick drives VREFC to 2.8 V and VREF above 2 V, the precharge release grounds
-       the follower's output while the T-switch still joins it to VREF, and the timer releases
-       with VREFC 14 to 30% high.
+     - After a fast ramp or a brown-out return the kick drove VREFC to 2.8 V and VREF above 2 V.
+       At the release ENB led EN, so MOFF3 grounded FOUT while the T-switch still joined it to
+       VREF (VREF fell 140 to 180 mV), and the timer released with VREFC 14 to 30% high. On the
+       drawn core the brown-out recovery at fast and 0 C read 1598 us.
      - serious
-     - Not fixed yet: a current-limited kick, a break-before-make release and a release only once
-       VREFC has settled.
-     - Not yet covered. Listed in ``signoff/pending``; the row on VREF's overshoot comes with the
-       repair.
+     - The kick is a mirror (MKR, MKN, MINJ) that pulls a limited current from PG only while ARM
+       is high, and ARM now falls only when VREFC is near its final value (three 0.3/10 nMOS on
+       VREFC against an IP/13 keep string from PG). 2 pF from VDD to PG keeps the pMOS sources
+       from conducting hard while the supply steps. The follower's tail is 2 IP, with 6 IP more
+       only while ARM is high. A Schmitt trigger reads the timer, and a NAND/NOR interlock closes
+       the T-switch after the follower is on and stops the follower only after the switch is
+       open. The Schmitt trigger's falling threshold (0.4 to 0.6 V) lies under the 1.0 V the
+       timer keeps through a dip, so a brown-out return no longer re-arms the follower while
+       VREFC is still disturbed.
+     - Rows startup, brownout and the project row vref_overshoot_pct (VREF's peak after the ramp
+       and after the brown-out return over its final value, at most 10%) at 0 and 70 C with both
+       ramps. ``signoff sim`` of the startup bench on the drawn core, commit 545c213: settle
+       115 to 588 us (tt), 399 to 878 us (slow), 219 to 497 us (fast); brown-out recovery 403 to
+       624, 466 to 554 and 388 to 407 us; overshoot 2.5 to 7.5, 2.6 to 2.9 and 6.6 to 12.2%. The
+       overshoot is over its limit at fast with the 10 us ramp (10.2% at 0 C, 12.2% at 70 C) and
+       is listed in ``signoff/pending``. The same commit reads tc_typical 40.2 ppm/C (tc bench,
+       tt), precharge_pm_deg 89.5 deg at tt and fast (stability bench) and 132.2 nA (iq bench,
+       tt), and ``signoff/wavzero_core.toml`` ends SIGNOFF PASS.
    * - F5
      - Devices outside the kit's stated model range (L over 10 um, W over 10 um a finger).
      - serious

@@ -9,8 +9,10 @@ MOS from 1.8 to 3.6 V over 0 to 70 C.
 A beta-multiplier loop uses an nMOS in strong-inversion triode (MR1) in place of its resistor, with
 MR1's gate on the unfiltered output VREFC. The loop current IP feeds a diode-connected nMOS M4 and
 two source-coupled pairs, whose sized PTAT term cancels the slope of the threshold. An rhigh and
-cap_cmim low-pass gives VREF. A start-up kicks the loop on every supply rise and draws only leakage
-once it conducts, and a precharge follower drives VREF to VREFC until a timer releases it.
+cap_cmim low-pass gives VREF. While the loop is off, a start-up pulls a limited current from PG
+until VREFC is near its final value, and then draws only its keep current of about 1.6 nA. A
+precharge follower drives VREF to VREFC until a timer, read by a Schmitt trigger, releases it. The
+T-switch between the follower and VREF opens before the follower is turned off.
 
 ```
  VDD 1.8..3.6 V
@@ -33,20 +35,23 @@ once it conducts, and a precharge follower drives VREF to VREFC until a timer re
 The core is drawn, so every row below simulates its capacitance-only extraction together with the test
 path's schematics ("extracted"). Figures come from the clean-clone CI run of this tree (`signoff run
 signoff/wavzero.toml`, which ended SIGNOFF FAIL) or, where
-marked, from `signoff sim` of one bench. Corners: tt (3.0 V, 27 C), slow (ss, 1.8 V, 0 C, high R and
+marked, from `signoff sim` of one bench. The start-up and the precharge were redrawn after that run
+(design review F4, commit 545c213); the rows marked "signoff sim, F4" were run again on the redrawn
+core, and the rows marked CI were not. Corners: tt (3.0 V, 27 C), slow (ss, 1.8 V, 0 C, high R and
 C) and fast (ff, 3.6 V, 70 C, low R and C). Rows marked "project row" are the project's own.
 
 | row | limit | worst figure | where | status |
 |---|---|---|---|---|
 | temperature coefficient, 0 to 70 C at 2.5 V | at most 150 ppm/C | 47.0 ppm/C | fast | met (extracted, CI) |
-| temperature coefficient at typical (stretch) | at most 60 ppm/C | 40.2 ppm/C | tt | met (extracted, CI) |
+| temperature coefficient at typical (stretch) | at most 60 ppm/C | 40.2 ppm/C | tt | met (extracted, signoff sim, F4) |
 | core alone, temperature coefficient | at most 150 ppm/C | 47.0 ppm/C | fast | met (extracted, wavzero_core configuration, CI) |
 | line sensitivity, 1.8 to 3.6 V at 27 C | at most 3000 ppm/V | 2159 ppm/V (1866 at tt) | fast | met (extracted, CI) |
 | output noise, 1 kHz to 10 MHz | at most 150 uV rms | 66.7 uV rms | fast | met (extracted, CI) |
-| start-up to 1%, 10 us and 1 ms ramps, 0 and 70 C | at most 1000 us | 759 us | tt, 10 us, 0 C | met (extracted, CI) |
-| brown-out recovery (project row) | at most 1000 us | 1598 us | fast, 0 C | unmet (extracted, CI), listed in signoff/pending |
+| start-up to 1%, 10 us and 1 ms ramps, 0 and 70 C | at most 1000 us | 878 us | slow, 10 us, 0 C | met (extracted, signoff sim, F4) |
+| brown-out recovery (project row) | at most 1000 us | 624 us | tt, 70 C | met (extracted, signoff sim, F4) |
+| VREF overshoot after the ramp and after the brown-out return (project row) | at most 10% | 12.2% | fast, 10 us, 70 C | unmet (extracted, signoff sim, F4), listed in signoff/pending |
 | test-bus error, mean and 3 sigma of 30 samples | within 5 mV | 1.67 mV at slow, 3.6 V | slow, 3.6 V | met there (extracted, `signoff sim`); every sample gives a figure |
-| supply current, normal mode, 3.0 V, 27 C | at most 200 nA | 130.3 nA | tt | met (extracted, CI) |
+| supply current, normal mode, 3.0 V, 27 C | at most 200 nA | 132.2 nA | tt | met (extracted, signoff sim, F4) |
 | shifter outputs off after VDDD falls (project row) | at most 5 us | 0.97 us | fast | met (`signoff sim` of shifter) |
 | VREF minus extracted VTH0 (stretch) | within 15 mV | -10.4 mV | slow | met (schematic, vth0 bench before the core was drawn) |
 | whole circuit, VREF | 0.75 to 1.35 V | 0.797 V (0.841 V at tt) | fast | met (extracted, CI, tt and fast) |
@@ -58,7 +63,7 @@ C) and fast (ff, 3.6 V, 70 C, low R and C). Rows marked "project row" are the pr
 | Verilog-A model agreement | at most 2 mV | | | not built |
 | controller through the stock OpenROAD flow | no violations, no negative slack | | | not built |
 
-The iq bench runs a copy of the core on its own supply, which draws 130.4 nA at tt. The top bench powers the circuit up, ramps VDDD late with RST_N high, then takes it through
+The iq bench runs a copy of the core on its own supply, which draws 132.2 nA at tt. The top bench powers the circuit up, ramps VDDD late with RST_N high, then takes it through
 TM = 01, 10 and back to 00 under the controller. The tester waits 37500 cycles of its 50 MHz clock
 (750 us) in each mode before it reads.
 
@@ -76,7 +81,7 @@ TM = 01, 10 and back to 00 under the controller. The tester waits 37500 cycles o
 ## Layout
 
 The core (start-up, loop, stack, precharge and filter) is drawn as one cell, wavzero_core, by the
-Magic script layout/wavzero_core.tcl with the kit's device generators. It measures 18083 um2, is clean
+Magic script layout/wavzero_core.tcl with the kit's device generators. It measures 31957 um2, is clean
 in the kit's KLayout deck and in Magic's own, and matches its schematic in LVS. `make layout` builds the
 GDS in build/layout and the picture below.
 

@@ -191,6 +191,61 @@ Magic's own DRC, in its full style, finds no error, and any error fails `make la
   give a figure there (testbus bench, slow, 3.6 V, `signoff sim` with 30 samples, drawn core:
   mean plus 3 sigma 1.67 mV, largest sample error 1.14 mV).
 
+## Start-up and precharge (design review F4)
+
+The runs below are scratch transients of the startup bench's stimulus on the schematic unless they
+say "extraction", which means a run folder of `signoff sim` on the drawn core, run again by hand.
+
+- **Overshoot came from the supply ramp as much as from the kick.** A kick limited to a few IP
+  still left VREFC at 2.4 V after the 10 us ramp at fast, because PG's capacitance to ground (the
+  benches' 1 pF for the test path's gates and the wiring) holds PG back while VDD rises, so every
+  pMOS source conducts microamps once the loop starts during the ramp. Fix: 2 pF of cap_cmim from
+  VDD to PG (CPGa, CPGb). More capacitance did not help: at 2.5 pF the fast overshoot still read
+  11.5% on the extraction, since PG then relaxes more slowly after the step.
+- **Limited kick left the stack in a low state.** With a kick of a few IP, VREFC stalled near 0.5 to
+  0.6 V: MC5, whose gate is VREFC, stays off and the filter loads VREFC, and that state decays only
+  over milliseconds. A sense on NG ended the kick there. Fix: ARM is pulled down by three 0.3/10 nMOS
+  in series on VREFC against a keep string (four 0.3/10 pMOS on PG, about IP/13), so the kick stops
+  only when VREFC is near its final value. In the conducting state the keep current is the
+  start-up's static current.
+- **Follower followed the ramp's excursion.** With eight tail units on NG the follower carried VREF
+  to 0.95 V after the fast ramp (fast, 70 C, 23%). Fix: two units with EF and six more through MENK
+  only while ARM is high, which keeps the precharge fast at slow, where ARM stays high for most of
+  it.
+- **Release order.** The three-inverter chain let ENB lead EN, so MOFF3 grounded FOUT through the
+  closed T-switch. Fix: a Schmitt trigger on TMR (rising threshold 0.56 VDD, falling 0.4 to 0.6 V)
+  and a NAND/NOR interlock, so ES falls before EF and EF rises before ES. The Schmitt trigger's
+  long input devices hold its crowbar current under about 6 uA while TMR nears the threshold (tt,
+  0 C), where a first sizing with short devices drew 81 uA (fast, 70 C).
+- **Brown-out return re-armed the follower.** The timer follows the dipped supply to 1.0 V, which the
+  old first inverter read as low once VDD returned, so the follower tracked VREFC's excursion and was
+  released into the filter. The Schmitt trigger's falling threshold lies under 1.0 V, so VREF now
+  recovers through the filter alone (brown-out recovery 388 to 624 us on the extraction).
+- **A timer hold-off stalled the start.** Enabling the follower only after TMR passed a low
+  threshold removed the fast overshoot but let VREFC sag into the low state at tt and 0 C, where it
+  stayed for 3 ms. It was not kept.
+- **Kick strength between slow and fast is not closed.** The kick current rises steeply with ARM,
+  which CC couples up to about 0.7 VDD. On the extraction at slow, 0 C the first kick (MINJ 0.3/10,
+  CC 0.1 pF) did not start the loop until 2.3 ms after the ramp (settle 2921 us). MINJ 0.3/5 with
+  CC 0.15 pF gives 878 us there, but VREF overshoots 10.2 and 12.2% at fast with the 10 us ramp
+  (0 and 70 C). In between, MINJ 0.3/7.5 gave 1137 us and 9.5%, and 0.3/10 gave 1440 us and 8.2%.
+  A two-diode clamp on ARM stopped the start at slow, a three-diode clamp and a weaker VREFC sense
+  made the fast overshoot worse, and one base tail unit gave 4.7% at fast but 1493 us at slow. The
+  tree keeps MINJ 0.3/5 and lists the overshoot at fast in signoff/pending.
+- **Static currents.** The extraction carries no device names, so the start-up's and the precharge's
+  shares were measured on the schematic, each block on a supply of its own (scratch transient,
+  mean of 1.4 to 1.5 ms after a 10 us ramp to 3.0 V): start-up 1.61 nA at tt and 27 C (1.75 nA at
+  ff and 70 C), nearly all of it the keep string's current into the VREFC sense, and precharge
+  0.001 nA (0.05 nA at ff and 70 C). The drawn core draws 132.2 nA at tt (iq bench, core_na).
+- **Layout of the repair.** The Schmitt trigger, the interlock and the keep string extend rows P2
+  and P3 to the right of the timer capacitor, and the two PG capacitors sit beside the stack, which
+  takes the core from 18083 to 31957 um2. Two faults were met on the way. Magic's cap_cmim generator
+  drew a single 31.6 um capacitor as 30 um, which LVS reported as an area mismatch, so two 25.8 um
+  devices are used. The metal1 strips that join the 0.3 um wide series devices were first drawn
+  0.3 um tall, over contact metal that is narrower, which left notches (80 errors of Magic's M1.b).
+  They are 0.2 um tall now. `signoff run signoff/wavzero_core.toml` ends SIGNOFF PASS (core_tc
+  47.0 ppm/C worst, planted fault mr1_link_short caught by LVS).
+
 ## Benches on the extracted core
 
 - **Nodesets through the wavzero level.** signoff renames the inner nets of an extraction (x1.n becomes
@@ -204,7 +259,7 @@ Magic's own DRC, in its full style, finds no error, and any error fails `make la
 - **Late VDDD at 3.6 V.** At tt and 3.6 V the top bench reads 284 nA in its late-VDDD window
   (1000 to 1090 us), against 129 nA at 3.0 V: the supply current is still falling from the start-up's
   microamps at that time (1.3 uA at 920 us, 137 nA at 1100 us, waveform of that run by hand). The row is
-  judged at each corner's own supply; the slow start-up is finding F4, not repaired in this tree.
+  judged at each corner's own supply. The top bench has not been run with the repaired start-up yet.
 
 ## Planted faults
 
