@@ -180,8 +180,8 @@ serious it is, what was changed, and the run that covers it. Figures quoted here
        624, 466 to 554 and 388 to 407 us; overshoot 2.5 to 7.5, 2.6 to 2.9 and 6.6 to 12.2%. The
        overshoot is over its limit at fast with the 10 us ramp (10.2% at 0 C, 12.2% at 70 C) and
        is listed in ``signoff/pending``. The same commit reads tc_typical 40.2 ppm/C (tc bench,
-       tt), precharge_pm_deg 89.5 deg at tt and fast (stability bench) and 132.2 nA (iq bench,
-       tt), and ``signoff/wavzero_core.toml`` ends SIGNOFF PASS.
+       tt), precharge_pm_deg 89.5, 90.2 and 89.5 deg at tt, slow and fast (stability
+       bench) and 132.2 nA (iq bench, tt), and ``signoff/wavzero_core.toml`` ends SIGNOFF PASS.
    * - F5
      - Devices outside the kit's stated model range (L over 10 um, W over 10 um a finger).
      - serious
