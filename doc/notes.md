@@ -267,10 +267,10 @@ say "extraction", which means a run folder of `signoff sim` on the drawn core, r
   current by device. It runs a third copy of the core on its own supply and prints its share:
   130.4 nA of 133.6 nA at tt (iq bench, drawn core). The split measured on the schematic before the core
   was drawn was 26.3 nA in the loop and 104.2 nA in the stack.
-- **Late VDDD at 3.6 V.** At tt and 3.6 V the top bench reads 284 nA in its late-VDDD window
-  (1000 to 1090 us), against 129 nA at 3.0 V: the supply current is still falling from the start-up's
-  microamps at that time (1.3 uA at 920 us, 137 nA at 1100 us, waveform of that run by hand). The row is
-  judged at each corner's own supply; the slow start-up is finding F4, not repaired in this tree.
+- **Late VDDD at 3.6 V.** Before the start-up repair the top bench read 284 nA at tt and 3.6 V in its
+  late-VDDD window (1000 to 1090 us), because the supply current was still falling from the start-up's
+  microamps. With the repaired start-up it reads 135 nA there, and 132, 144 and 169 nA at tt, slow and
+  fast at their own supplies (`signoff sim top`, merge commit 9c4743b).
 - **Top transient too slow at slow.** The top bench took 368 s at slow and 1.8 V on its own
   (`signoff sim top`, commit 01810d3) and did not end within its 8 minutes in the clean-clone run, which
   shared the cores. The 0.2 us tmax sets about 25800 points at every corner, but it must stay: the
@@ -313,7 +313,42 @@ say "extraction", which means a run folder of `signoff sim` on the drawn core, r
   Newton at each mode from the one before, lost samples 24 and 25 at slow and 2.5 V at its first point.
   Note that the extraction holds 80 nets that only capacitors reach (the bodies of the rhigh segments),
   and the singular-matrix warnings of the failing runs name nodes of that string.
-  judged at each corner's own supply. The top bench has not been run with the repaired start-up yet.
+
+- **Operating points on the repaired core.** The repaired start-up and precharge add nets that the
+  benches' nodesets did not name (the Schmitt trigger's output, the interlock and the kick mirror), and
+  with the start-up's repair merged the stability bench lost its operating point at tt and 3.6 V and at
+  slow and 3.6 V, where the fallback transient ran for more than 20 minutes, and 6 of 31 testbus runs
+  at slow and 2.5 V gave no figure (`signoff sim`, merge commit 9c4743b). KLU in place of Sparse 1.3
+  fixed the tt case but lost tt at 3.0 V and fast at 2.5 V in stability and 4 of 30 testbus samples at
+  slow, so it was not kept there. Fix, in part: the testbus and stability benches set the interlock and
+  the kick mirror to their released states (X and ES at 0 V, ESB at VDD, KN at 0 V), and stability no
+  longer guesses the stack, as testbus already did. Then testbus at slow and 2.5 V loses only sample 6
+  and stability is met at tt (68.7 deg) and at fast 2.5 V (66.6 deg), but its operating point still
+  fails at slow (2.5 and 3.6 V) and at fast 3.6 V. These stay in signoff/pending.
+- **Top bench at slow and 3.6 V.** With the repaired core the run did not end within 8 minutes. By
+  hand its first 1.2 ms took 20 s and its first 2.7 ms 256 s, with 215 thousand Newton iterations and
+  2065 rejected points, against 47 s, 38 thousand and 489 for the same 2.7 ms on the core before the
+  repair. The time goes into the controller's clock bursts from 2.5 ms on, where the points are 4 ns
+  apart. The cause inside the new circuit was not found. Slow at 1.8 and 2.5 V, tt and fast end.
+
+## Runs outside CI
+
+- **tc at tt, 30 samples** (seed 3, `signoff sim tc`, merge commit 9c4743b with the bench changes
+  above): 29 samples give a figure. TC mean 45.8 ppm/C, sigma 13.1 ppm/C, largest 78.1 ppm/C; VREF mean
+  0.8379 V, sigma 16.5 mV. Sample 30003 reached its operating point only through the fallback, which
+  left the precharge follower on, so it gives no figure; it is a listed miss.
+- **Crossings.** `make crossings` was started on commit 06efb98, before the start-up repair, and
+  stopped after its first crossing, ss with wcs R and C at 3.6 V and 0 C, when a testbus sample there
+  sat in its fallback transient for more than 10 minutes. That crossing read tc 34.3 ppm/C, line
+  1648 ppm/V and noise 38.7 uV; start-up 611 to 1464 us and brown-out recovery 1170 to 1464 us (both
+  over the 1000 us limit, F4 not yet repaired); buffer margin 69.7 deg at 3.6 V and no figure at 2.5 V;
+  precharge margin 89.7 deg. The repaired tree and the three other crossings have not been run.
+- **testbus_200.** The first run (tt, 2.5 V, seed 11) was started on commit 29c5543, before the
+  start-up repair, and stopped with 98 of its runs started, so that the repaired tree could be checked. 91 gave a
+  figure: mean 0.05 mV, sigma 0.74 mV, so mean and 3 sigma -2.15 to 2.26 mV, samples from -1.75 to
+  2.32 mV. Samples 14, 34 and 78 solved to another core state between modes and samples 71 and 90
+  were still in their fallback transients when the run was stopped. The run at slow and 3.6 V has not
+  been made.
 
 ## Planted faults
 
