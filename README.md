@@ -33,35 +33,36 @@ T-switch between the follower and VREF opens before the follower is turned off.
 ## Results
 
 The core is drawn, so every row below simulates its capacitance-only extraction together with the test
-path's schematics ("extracted"). Figures come from `signoff sim` of one bench on this tree, after the
-start-up and precharge repair of design review F4, unless marked "earlier", which means a run on the
-tree before that repair (see the design notes). The clean-clone CI run of this tree is recorded in the
-design notes. Corners: tt (3.0 V, 27 C), slow (ss, 1.8 V, 0 C, high R and C) and fast (ff, 3.6 V,
-70 C, low R and C). Rows marked "project row" are the project's own.
+path's schematics ("extracted"). Figures come from the clean-clone CI run of commit 91b1bc1
+(`signoff run signoff/wavzero.toml`, which ended SIGNOFF OPEN, design notes). Corners: tt (3.0 V,
+27 C), slow (ss, 1.8 V, 0 C, high R and C) and fast (ff, 3.6 V, 70 C, low R and C). Rows marked
+"project row" are the project's own.
 
 | row | limit | worst figure | where | status |
 |---|---|---|---|---|
-| temperature coefficient, 0 to 70 C at 2.5 V | at most 150 ppm/C | 47.0 ppm/C | fast | met (extracted, earlier CI run) |
-| temperature coefficient at typical (stretch) | at most 60 ppm/C | 40.2 ppm/C | tt | met (extracted) |
-| core alone, temperature coefficient | at most 150 ppm/C | 47.0 ppm/C | fast | met (extracted, wavzero_core configuration) |
-| line sensitivity, 1.8 to 3.6 V at 27 C | at most 3000 ppm/V | 2159 ppm/V (1866 at tt) | fast | met (extracted, earlier CI run) |
-| output noise, 1 kHz to 10 MHz | at most 150 uV rms | 62.2 uV rms | fast | met (extracted) |
-| start-up to 1%, 10 us and 1 ms ramps, 0 and 70 C | at most 1000 us | 878 us | slow, 10 us, 0 C | met (extracted) |
-| brown-out recovery (project row) | at most 1000 us | 624 us | tt, 1 ms, 70 C | met (extracted) |
-| VREF overshoot after the ramp and after the brown-out return (project row) | at most 10% | 12.2% | fast, 10 us, 70 C | unmet (extracted), listed in signoff/pending |
-| test-bus error, mean and 3 sigma of 30 samples | within 5 mV | 2.23 mV | fast, 2.5 V | unmet: slow 2.5 V sample 6 gives no figure (extracted), listed in signoff/pending |
-| supply current, normal mode, 3.0 V, 27 C | at most 200 nA | 132.2 nA | tt | met (extracted) |
-| shifter outputs off after VDDD falls (project row) | at most 5 us | 1.69 us | fast | met (extracted, earlier) |
-| shifter outputs once VDD passes 1.0 V at power-up (project row) | at most 0.1 V | 1.6 mV | slow | met (extracted, earlier) |
-| VREF minus extracted VTH0 (stretch) | within 15 mV | -10.4 mV | slow | met (extracted) |
-| whole circuit, VREF | 0.75 to 1.35 V | 0.797 V (0.841 V at tt, 0.882 V at slow) | fast | met (extracted) |
-| loop-current copy over IP (project row) | 9 to 11 | 10.33 | every corner | met (extracted) |
-| VDD current with VDDD ramped late (project row) | at most 200 nA | 169.1 nA | fast | met (extracted) |
-| VREF shift over each test mode's wait (project row) | within 1 mV | 0.76 mV | slow | met (extracted) |
-| TEST in buffered mode minus normal-mode VREF (project row) | within 5 mV | 0.29 mV | slow, 2.5 V | met at tt and fast and at slow 2.5 V; slow 3.6 V did not end in 8 minutes (extracted), listed in signoff/pending |
-| test buffer phase margin, pad through the mux and unloaded | at least 45 deg | 66.6 deg | fast, 2.5 V | met at tt and fast 2.5 V; no operating point at slow and at fast 3.6 V (extracted), listed in signoff/pending |
-| precharge follower phase margin | at least 45 deg | 89.5 deg | fast | met (extracted) |
-| controller bench failures and unknowns after reset | 0 | 0 and 0 | RTL | met |
+| temperature coefficient, 0 to 70 C at 2.5 V | at most 150 ppm/C | 47.0 ppm/C | fast | met (extracted, CI) |
+| temperature coefficient at typical (stretch) | at most 60 ppm/C | 40.2 ppm/C | tt | met (extracted, CI) |
+| core alone, temperature coefficient | at most 150 ppm/C | 47.0 ppm/C | fast | met (extracted, wavzero_core configuration, CI) |
+| line sensitivity, 1.8 to 3.6 V at 27 C | at most 3000 ppm/V | 2159 ppm/V | fast | met (extracted, CI) |
+| output noise, 1 kHz to 10 MHz | at most 150 uV rms | 62.2 uV rms | fast | met (extracted, CI) |
+| start-up to 1%, 10 us and 1 ms ramps, 0 and 70 C | at most 1000 us | 878 us | slow, 10 us, 0 C | met (extracted, CI) |
+| brown-out recovery (project row) | at most 1000 us | 624 us | tt, 1 ms, 70 C | met (extracted, CI) |
+| VREF overshoot after the ramp and after the brown-out return (project row) | at most 10% | 12.2% | fast, 10 us, 70 C | unmet (extracted, CI), listed in signoff/pending |
+| test-bus error, mean and 3 sigma of 30 samples | within 5 mV | | | unmet: 19 of 180 runs give no figure (extracted, CI), listed in signoff/pending |
+| VREF shift on entering a test mode | within 1 mV | -0.0002 mV | fast, 2.5 V | met (extracted, CI) |
+| supply current, normal mode, 3.0 V, 27 C | at most 200 nA | 132.2 nA | tt | met (extracted, CI) |
+| shifter outputs off after VDDD falls (project row) | at most 5 us | 1.71 us | tt | met (extracted, CI) |
+| shifter outputs once VDD passes 1.0 V at power-up (project row) | at most 0.1 V | 14.0 mV | fast | met (extracted, CI) |
+| shifter outputs in normal mode (project row) | at most 0.1 V | 2.5 uV | fast | met (extracted, CI) |
+| VREF minus extracted VTH0 (stretch) | within 15 mV | -10.4 mV | slow | met (extracted, CI) |
+| whole circuit, VREF | 0.75 to 1.35 V | 0.797 V (0.841 V at tt, 0.882 V at slow) | fast | met (extracted, CI) |
+| loop-current copy over IP (project row) | 9 to 11 | 10.33 | every corner | met (extracted, CI) |
+| VDD current with VDDD ramped late (project row) | at most 200 nA | 169.1 nA | fast | met (extracted, CI) |
+| VREF shift over each test mode's wait (project row) | within 1 mV | 0.76 mV | slow | met (extracted, CI) |
+| TEST in buffered mode minus normal-mode VREF (project row) | within 5 mV | 0.29 mV | slow, 2.5 V | met in 5 of 6 runs; slow 3.6 V did not end in 8 minutes (extracted, CI), listed in signoff/pending |
+| test buffer phase margin, pad through the mux and unloaded | at least 45 deg | 66.6 deg | fast, 2.5 V | met in 3 of 6 runs; no operating point at slow and at fast 3.6 V (extracted, CI), listed in signoff/pending |
+| precharge follower phase margin | at least 45 deg | 89.5 deg | fast | met (extracted, CI) |
+| controller bench failures and unknowns after reset | 0 | 0 and 0 | RTL | met (CI) |
 | Verilog-A model agreement | at most 2 mV | | | not built |
 | controller through the stock OpenROAD flow | no violations, no negative slack | | | not built |
 

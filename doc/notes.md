@@ -373,3 +373,20 @@ no value, the stability bench at tt and 2.5 V converged only through the transie
 bench's core deck still used schematic net names, and brown-out recovery at fast and 0 C read 1598 us.
 Its fault check took 694 s and failed too, because the planted fault's row, buffer_stability, already
 fails without it. The top, testbus and stability failures are taken up under the benches on the extracted core above.
+
+The clean-clone run of commit 91b1bc1 (the start-up repair, the shifters' power-up capacitor and the
+benches' released-state nodesets) ran alone on the 8 cores with an empty HOME. It took 2964 s
+(49 min) and exited 0. pytest passed (56), `signoff run signoff/wavzero_core.toml` ended SIGNOFF PASS
+(DRC, LVS, core_tc and the planted layout fault), and `signoff run signoff/wavzero.toml` ended SIGNOFF
+OPEN: its spec check took 2469 s with 18 of 26 rows passed, and every failure was on signoff/pending.
+- testbus_error: 19 of 180 runs gave no figure, 17 of them at 3.6 V (slow 7, fast 6, tt 4), where
+  every sample had given one on the core before the start-up repair with the earlier nodesets. Most
+  end in a fallback transient that stops with "timestep too small". Whether the repaired core or the
+  released-state nodesets, which were tried at 2.5 V only, cause the 3.6 V losses has not been found.
+- buffer_stability: no operating point at slow with 2.5 and 3.6 V and at fast with 3.6 V; 69.0,
+  68.7 and 66.6 deg at tt 2.5 V, tt 3.6 V and fast 2.5 V.
+- test_read_error: the top run at slow and 3.6 V reached its 8-minute time-out.
+- vref_overshoot_pct: 12.2% at fast, 10 us ramp, 70 C.
+- The planted circuit fault tbuf_miller_cap could catch nothing, since its row fails without it.
+- The model and flow rows have no bench yet.
+
