@@ -381,8 +381,11 @@ benches' released-state nodesets) ran alone on the 8 cores with an empty HOME. I
 OPEN: its spec check took 2469 s with 18 of 26 rows passed, and every failure was on signoff/pending.
 - testbus_error: 19 of 180 runs gave no figure, 17 of them at 3.6 V (slow 7, fast 6, tt 4), where
   every sample had given one on the core before the start-up repair with the earlier nodesets. Most
-  end in a fallback transient that stops with "timestep too small". Whether the repaired core or the
-  released-state nodesets, which were tried at 2.5 V only, cause the 3.6 V losses has not been found.
+  end in a fallback transient that stops with "timestep too small". Three of the failing run folders
+  of that CI run were run again by hand without the released-state nodesets: tt sample 23 still solved
+  to another core state between modes, fast sample 17 still stopped in its fallback, and slow sample 10
+  was still in its fallback after 4 minutes. So those nodesets are not the cause there, and the losses
+  at 3.6 V come with the repaired core; the cause inside it has not been found.
 - buffer_stability: no operating point at slow with 2.5 and 3.6 V and at fast with 3.6 V; 69.0,
   68.7 and 66.6 deg at tt 2.5 V, tt 3.6 V and fast 2.5 V.
 - test_read_error: the top run at slow and 3.6 V reached its 8-minute time-out.
