@@ -52,30 +52,23 @@ let idd = idd_on
 if idd_off > idd_on
   let idd = idd_off
 end
-let nend = length(v(xa.en_buf_h)) - 1
-let lsmax = 0
-foreach node xa.en_buf_h xa.sel_v_h xa.en_imir_h xa.sel_i_h xb.en_buf_h xb.sel_v_h xb.en_imir_h xb.sel_i_h
-  let vls = v($node)[nend]
-  if vls > lsmax
-    let lsmax = vls
-  end
-end
-echo "idd_na = $&idd"
-echo "idd_vddd_on_na = $&idd_on"
-echo "idd_vddd_off_na = $&idd_off"
-echo "shifter_out_max_v = $&lsmax"
-
-* POWER-UP
-* Below 1 V of VDD neither the core nor the test path is biased, and the outputs
-* follow the output stages' leakage there, so the peak is taken from 1 V on.
+* SHIFTER OUTPUTS
+* At the end of the run, and from the time VDD passes 1 V: below 1 V neither the core nor
+* the test path is biased, and the outputs follow the output stages' leakage there.
 let t_live = -1
 meas tran t_live when v(vdda)=1.0 rise=1
 if t_live < 1e-6 or t_live > 10e-6
   echo "iq: no time at which VDD passes 1.0 V"
   quit 1
 end
+let nend = length(v(xa.en_buf_h)) - 1
+let lsmax = 0
 let lspeak = 0
 foreach node xa.en_buf_h xa.sel_v_h xa.en_imir_h xa.sel_i_h xb.en_buf_h xb.sel_v_h xb.en_imir_h xb.sel_i_h
+  let vls = v($node)[nend]
+  if vls > lsmax
+    let lsmax = vls
+  end
   let vpk = -1
   meas tran vpk max v($node) from=$&t_live
   if vpk < 0
@@ -86,6 +79,10 @@ foreach node xa.en_buf_h xa.sel_v_h xa.en_imir_h xa.sel_i_h xb.en_buf_h xb.sel_v
     let lspeak = vpk
   end
 end
+echo "idd_na = $&idd"
+echo "idd_vddd_on_na = $&idd_on"
+echo "idd_vddd_off_na = $&idd_off"
+echo "shifter_out_max_v = $&lsmax"
 echo "shifter_powerup_max_v = $&lspeak"
 
 * SHARE OF THE CORE

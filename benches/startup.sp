@@ -44,12 +44,11 @@ let t_in = -1
 let t_out = -1
 let peak_up = -1
 let peak_down = -1
-let ramp_end = ramp_s
 meas tran v_up find v(vref) at=4.19m
 meas tran t_in when err = $&band fall=last to=4.2m
 meas tran t_out when err = $&band fall=last
-meas tran peak_up max v(vref) from=$&ramp_end to=4.2m
-meas tran peak_down max v(vref) from=9.22m
+meas tran peak_up max v(vref) from=0 to=4.2m
+meas tran peak_down max v(vref) from=9.21m
 if v_up < 0 | t_in < 0 | t_out < 0 | peak_up < 0 | peak_down < 0
   echo "startup: a measure found nothing"
   quit 1
@@ -76,7 +75,7 @@ if recovery < 0
   let recovery = 0
 end
 
-* peak after the ramp and after the brown-out return, over the final value
+* peak from the start of the ramp and of the brown-out return, over the final value
 let peak = peak_up
 if peak_down > peak
   let peak = peak_down

@@ -179,7 +179,11 @@ serious it is, what was changed, and the run that covers it. Figures quoted here
        115 to 588 us (tt), 399 to 878 us (slow), 219 to 497 us (fast); brown-out recovery 403 to
        624, 466 to 554 and 388 to 407 us; overshoot 2.5 to 7.5, 2.6 to 2.9 and 6.6 to 12.2%. The
        overshoot is over its limit at fast with the 10 us ramp (10.2% at 0 C, 12.2% at 70 C) and
-       is listed in ``signoff/pending``. The same commit reads tc_typical 40.2 ppm/C (tc bench,
+       is listed in ``signoff/pending``. A waveform of the CI run's fast, 10 us, 70 C case (run again
+       by hand with VREFC, ARM and the enables saved) shows VREFC still reaching 2.22 V at the end of
+       the ramp and ringing (0.96, 0.87, 0.83, 0.85 V at 31, 61, 111 and 210 us), and the release
+       at 210 us with VREFC 6.5% over its final value. The kick's current follows ARM's capacitive
+       lift rather than a fixed limit, so the first and third parts of the fix are not complete. The same commit reads tc_typical 40.2 ppm/C (tc bench,
        tt), precharge_pm_deg 89.5, 90.2 and 89.5 deg at tt, slow and fast (stability
        bench) and 132.2 nA (iq bench, tt), and ``signoff/wavzero_core.toml`` ends SIGNOFF PASS.
    * - F5

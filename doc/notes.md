@@ -243,6 +243,15 @@ say "extraction", which means a run folder of `signoff sim` on the drawn core, r
   A two-diode clamp on ARM stopped the start at slow, a three-diode clamp and a weaker VREFC sense
   made the fast overshoot worse, and one base tail unit gave 4.7% at fast but 1493 us at slow. The
   tree keeps MINJ 0.3/5 and lists the overshoot at fast in signoff/pending.
+- **What the waveform shows.** The fast, 10 us, 70 C case of the clean-clone CI run of commit
+  91b1bc1, run again by hand with VREFC, ARM, TMR and the enables saved: ARM is lifted to 1.4 V by
+  CC during the ramp, the kick drives VREFC to 2.22 V at 10 us, and VREFC then rings (0.96, 0.87,
+  0.83 and 0.85 V at 31, 61, 111 and 210 us) before it settles near 0.80 V by 410 us. The follower
+  carries VREF to its 0.895 V peak at 49 us, and the timer releases at about 210 us with VREFC still
+  6.5% high. With the 1 ms ramp the peak (0.849 V, 6.6%) comes at the end of the ramp. The kick's
+  current is set by ARM's capacitive lift through MKR and MKN, not by a fixed limit, which is why one
+  size cannot serve both slow and fast; a kick drawn from a fixed current, and a release gated by
+  VREFC near its final value rather than by time alone, are the repairs still to make.
 - **Static currents.** The extraction carries no device names, so the start-up's and the precharge's
   shares were measured on the schematic, each block on a supply of its own (scratch transient,
   mean of 1.4 to 1.5 ms after a 10 us ramp to 3.0 V): start-up 1.61 nA at tt and 27 C (1.75 nA at
