@@ -35,8 +35,8 @@ cpb pad_b 0 100p
 vddc vddc 0 dc {vdd} pwl(0 0 10u {vdd})
 xc vddc 0 vref_c vrefc_c pg_c ng_c wavzero_core
 clc vref_c 0 2p
-* gate load of the test path on PG
-cpgc pg_c 0 1p
+* gate load of the test path on PG, pMOS gates that return to VDD
+cpgc pg_c vddc 1p
 
 .control
 set num_threads=1

@@ -38,7 +38,7 @@ rmeter PAD 0 10meg
 vddp vddp 0 {vdd}
 xpc vddp 0 vref_p vrefc_p pg_p ng_p wavzero_core
 cref_p vref_p 0 2p
-cpg_p pg_p 0 1p
+cpg_p pg_p vddp 1p
 vtmr_p xpc.xpre.tmr 0 0
 iinj_p 0 vrefc_p dc 0 ac 1n
 .nodeset v(xpc.arm)=0 v(vref_p)=0.85 v(vrefc_p)=0.85 v(pg_p)={vdd-0.75} v(ng_p)=0.6

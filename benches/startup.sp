@@ -1,26 +1,67 @@
-* Wavzero startup: VREF settling from 0 V, then a brown-out to 1.0 V
+* Wavzero startup: the whole circuit in normal mode from 0 V, then a brown-out to 1.0 V
 
-.param ramp=1e-5
+.include $ROOT/spice/wavzero.spice
+.lib cornerDIO.lib dio_tt
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_io/spice/sg13g2_io.spi
+
+* The pad's resistors take their substrate from sub!, local to each subcircuit unless global.
+.global sub!
+vsub sub! 0 0
+
+* SUPPLIES
+* ramp comes from the row's conditions
 .csparam ramp_s={ramp}
 * the dc value serves the operating point, the waveform the transient
 vdd vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd} 4.2m {vdd} 4.21m 1.0 9.21m 1.0 9.22m {vdd})
-xdut vdd 0 vref vrefc pg ng wavzero_core
-cload vref 0 2p
-* gate load of the test path on PG
-cpg pg 0 1p
-* start the operating point near the conducting, released state
-.nodeset v(xdut.arm)=0 v(vref)=0.85 v(vrefc)=0.85 v(pg)={vdd-0.75} v(ng)=0.6
-+ v(xdut.xstack.a)=0.62 v(xdut.xstack.b)=0.75 v(xdut.xstack.s1)=0.12 v(xdut.xstack.s2)=0.22
-+ v(xdut.xloop.sr)=0.065 v(xdut.xpre.tmr)={vdd} v(xdut.xpre.ef)=0 v(xdut.xpre.efb)={vdd}
+viddq vdd vdd_dut 0
+vddd vddd 0 0
+
+* CONTROLS
+* The controller sits in the VDDD domain, which is off, so its outputs hold the pins low
+* through their output resistance, with 1 pF of wiring each.
+ren_buf EN_BUF 0 2k
+rsel_v SEL_V 0 2k
+ren_imir EN_IMIR 0 2k
+rsel_i SEL_I 0 2k
+cen_buf EN_BUF 0 1p
+csel_v SEL_V 0 1p
+cen_imir EN_IMIR 0 1p
+csel_i SEL_I 0 1p
+
+* DUT
+xwz vdd_dut 0 vddd VREF TEST EN_BUF SEL_V EN_IMIR SEL_I wavzero
+cvref VREF 0 2p
+
+* PAD AND TESTER
+* For the operating point the tester holds the pin at 1.0 V through 100 ohm, as in the testbus
+* bench. It then lets the pin go: 100 pF and its 1 Gohm input.
+xpad 0 vddd 0 vdd PAD TEST sg13g2_IOPadAnalog
+cpad PAD 0 100p
+rtester PAD force 100
+vtester force 0 1.0
+* The transient starts the pin at 0.5 V. The kit's model of the pad's secondary diode steps its
+* current and charge at about 78 mV of reverse bias, as in the top bench.
+.ic v(PAD)=0.5 v(TEST)=0.5
+
+* Start the operating point near the conducting, released state of the core, with the stack
+* at its typical values and the test buffer's inner nodes at their off levels: from a floating
+* guess of those, Newton failed at 70 C and the fallback transient found the zero state.
+.nodeset v(xwz.xcore.arm)=0 v(VREF)=0.85 v(xwz.VREFC)=0.85 v(xwz.PG)={vdd-0.75} v(xwz.ng)=0.6
++ v(xwz.xcore.xstack_a)=0.62 v(xwz.xcore.xstack_b)=0.75 v(xwz.xcore.xstack_s1)=0.12 v(xwz.xcore.xstack_s2)=0.22
++ v(xwz.xcore.xloop_sr)=0.065 v(xwz.xcore.xpre_tmr)={vdd} v(xwz.xcore.xpre_ef)=0 v(xwz.xcore.xpre_efb)={vdd}
++ v(xwz.xcore.xpre_x)=0 v(xwz.xcore.xpre_es)=0 v(xwz.xcore.xpre_esb)={vdd} v(xwz.xcore.xstart_kn)=0
++ v(xwz.xbuf.tu)={vdd} v(xwz.xbuf.bu)={vdd} v(xwz.xbuf.pb)={vdd} v(xwz.xbuf.tail)=0 v(xwz.xbuf.v1)=0
++ v(xwz.xbuf.d2)=0 v(xwz.xbuf.ml1s1)=0 v(xwz.xbuf.ml1s2)=0 v(xwz.xbuf.ml2s1)=0 v(xwz.xbuf.ml2s2)=0
++ v(xwz.xbuf.nb)=0 v(xwz.buf)=0
 
 .control
 set num_threads=1
-save v(vref) v(xdut.arm) v(xdut.xpre.ef)
+save v(VREF) i(viddq) v(xwz.xcore.arm) v(xwz.xcore.xpre_ef)
 
 * FINAL VALUE FROM THE CONDUCTING OPERATING POINT
 op
-let armmax = vecmax(v(xdut.arm))
-let enmax = vecmax(v(xdut.xpre.ef))
+let armmax = vecmax(v(xwz.xcore.arm))
+let enmax = vecmax(v(xwz.xcore.xpre_ef))
 if armmax > 0.1
   echo "startup: start-up kick still on (ARM $&armmax V): not the conducting state"
   quit 1
@@ -29,14 +70,21 @@ if enmax > 0.1
   echo "startup: precharge follower still on (EF $&enmax V): not the released state"
   quit 1
 end
-let vop = v(vref)
+let vop = v(VREF)
+if vop < 0.5
+  echo "startup: VREF at $&vop V in the operating point: not the conducting state"
+  quit 1
+end
 set vfinal = $&vop
 
 * START-UP FROM 0 V AND BROWN-OUT
-tran 1u 11.2m
+alter vtester dc = 0
+alter rtester = 1G
+* Without a step limit the fast corner stalled in the settled state, long after the start.
+tran 1u 11.2m 0 10u
 let vfinal = $vfinal
 let band = 0.01 * vfinal
-let err = abs(v(vref) - vfinal)
+let err = abs(v(VREF) - vfinal)
 
 * every measure starts from a sentinel, since a failed one keeps its old value
 let v_up = -1
@@ -44,17 +92,17 @@ let t_in = -1
 let t_out = -1
 let peak_up = -1
 let peak_down = -1
-meas tran v_up find v(vref) at=4.19m
+meas tran v_up find v(VREF) at=4.19m
 meas tran t_in when err = $&band fall=last to=4.2m
 meas tran t_out when err = $&band fall=last
-meas tran peak_up max v(vref) from=0 to=4.2m
-meas tran peak_down max v(vref) from=9.21m
+meas tran peak_up max v(VREF) from=0 to=4.2m
+meas tran peak_down max v(VREF) from=9.21m
 if v_up < 0 | t_in < 0 | t_out < 0 | peak_up < 0 | peak_down < 0
   echo "startup: a measure found nothing"
   quit 1
 end
 
-let vend = v(vref)[length(v(vref)) - 1]
+let vend = v(VREF)[length(v(VREF)) - 1]
 let off_up = abs(v_up - vfinal)
 let off_end = abs(vend - vfinal)
 if off_up > band
@@ -81,9 +129,54 @@ if peak_down > peak
   let peak = peak_down
 end
 let overshoot = (peak / vfinal - 1) * 100
+
 echo "settle_us = $&settle"
 echo "brownout_recovery_us = $&recovery"
 echo "vref_overshoot_pct = $&overshoot"
 echo "vref_final_v = $&vfinal"
+
+* SUPPLY CURRENT DURING THE START
+* Charge drawn from VDD on a 1 us grid, differenced over 10 us, from 50 us after the
+* ramp's end to the end of the start-up window, and from 50 us after the brown-out
+* return to the end of the run.
+let k0 = floor((ramp_s + 50u) / 1u)
+let k1 = floor(4.2m / 1u) - 10
+let kb0 = floor((9.22m + 50u) / 1u)
+let kb1 = floor(11.2m / 1u) - 10
+set k0 = "$&k0"
+set k1 = "$&k1"
+set kb0 = "$&kb0"
+set kb1 = "$&kb1"
+linearize i(viddq)
+let q = integ(i(viddq))
+let nq = length(q)
+let iwin = 0
+let k0 = $k0
+let k1 = $k1
+let kb0 = $kb0
+let kb1 = $kb1
+if kb1 + 10 >= nq
+  echo "startup: current window past the end of the run"
+  quit 1
+end
+let k = k0
+while k <= k1
+  let w = (q[k + 10] - q[k]) / 10u
+  if w > iwin
+    let iwin = w
+  end
+  let k = k + 1
+end
+let k = kb0
+while k <= kb1
+  let w = (q[k + 10] - q[k]) / 10u
+  if w > iwin
+    let iwin = w
+  end
+  let k = k + 1
+end
+let iwin_ua = iwin * 1e6
+
+echo "startup_current_ua = $&iwin_ua"
 .endc
 .end

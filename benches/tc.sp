@@ -3,8 +3,8 @@
 vdd vdd 0 {vdd}
 xdut vdd 0 vref vrefc pg ng wavzero_core
 cload vref 0 2p
-* gate load of the test path on PG
-cpg pg 0 1p
+* gate load of the test path on PG, pMOS gates that return to VDD
+cpg pg vdd 1p
 * start the operating point near the conducting, released state
 .nodeset v(xdut.arm)=0 v(vref)=0.85 v(vrefc)=0.85 v(pg)={vdd-0.75} v(ng)=0.6
 + v(xdut.xstack.a)=0.62 v(xdut.xstack.b)=0.75 v(xdut.xstack.s1)=0.12 v(xdut.xstack.s2)=0.22

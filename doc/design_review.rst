@@ -3,8 +3,10 @@ Design review
 
 The plan was read by reviewers who had no part in it, working concrete cases by hand with the kit's
 numbers. A second reading added four cases (S1 to S4). The first landing was then run at the corners,
-at the crossings of the specification's ranges and with 200 mismatch samples, which gave F1 to F8. Runs on the drawn core added D1. Each case below names the failing case, how
-serious it is, what was changed, and the run that covers it. Figures quoted here come from
+at the crossings of the specification's ranges and with 200 mismatch samples, which gave F1 to F8. Runs on the drawn core added D1. The landing of
+the drawn and repaired core was run again outside CI, which gave F9 to F16. Each case below names
+the failing case, how serious it is, what was changed, and the run that covers it. A case whose fix
+is not made yet says so, and its rows stand in ``signoff/pending``. Figures quoted here come from
 ``signoff sim`` runs of the named bench at the named corner.
 
 .. list-table::
@@ -234,3 +236,64 @@ serious it is, what was changed, and the run that covers it. Figures quoted here
        pull-up on PG takes over.
      - Project row shifter_powerup (highest output from the time VDD passes 1.0 V, at most 0.1 V)
        from the iq bench at every corner: 1.6 mV at slow (``signoff sim`` of iq).
+   * - F9
+     - The startup bench loaded PG with 1 pF to VSS, which stands for pMOS gates that return to VDD
+       and acts as a kick that the product does not have. With the whole circuit in its place, start-up
+       at slow, 0 C, 10 us ramp took 1470 us against 878 us in CI.
+     - serious
+     - The startup bench runs the whole circuit in normal mode: the wavzero level, the kit's pad with
+       100 pF of tester, VDDD at 0 V and the control pins held low through 2 kohm. The benches that
+       keep a core alone (tc, line, noise, the core copies of iq and stability) return their PG
+       load to VDD.
+     - Rows startup, brownout, vref_overshoot_pct and the new project rows startup_samples and
+       startup_current_ua on the whole-circuit bench. On the present start-up they miss: 1467 us at
+       slow, 0 C, 10 us ramp, and four of the twelve runs stop with "timestep too small" (``signoff
+       sim`` of startup on the extraction, design notes). Listed in ``signoff/pending``.
+   * - F10
+     - The kick is the subthreshold current of MKR and MINJ, set by how far CC lifts ARM, so it spans
+       decades between corners and is about a nanoamp at slow, 0 C.
+     - serious
+     - Not made yet. A bounded kick that is strong at slow was tried on the schematic (design
+       notes), but the whole-circuit transient of each trial stopped with "timestep too small" at
+       some corners, so none was drawn.
+     - Rows startup and startup_samples (10 samples at slow, 0 C, 10 us ramp), listed in
+       ``signoff/pending``.
+   * - F11
+     - The Schmitt trigger's two stacks conduct while TMR rises through its band, microamps for 100
+       to 200 us on every start, and the release kicks VREFC through the T-switch's charge.
+     - serious
+     - Not made yet. A current-starved Schmitt trigger, interlock gates of long devices and a
+       quarter-width T-switch were tried on the schematic (design notes).
+     - Project row startup_current_ua (largest VDD current over any 10 us from 50 us after the
+       ramp, at most 1 uA): 8.02 uA at fast, 70 C on the present circuit, listed in
+       ``signoff/pending``.
+   * - F12
+     - The extraction makes each rhigh body a net that only capacitors reach, tied to ground by
+       1e15 ohm, under ngspice's default pivot tolerance, so operating points start near-singular.
+     - serious
+     - Not made yet: ``pivtol=1e-18`` in every bench, once a whole run shows that no passing figure
+       moved.
+     - Row buffer_stability with every run measured, listed in ``signoff/pending``.
+   * - F13
+     - Testbus runs at 3.6 V give no figure with or without F12's option; the fallback transient
+       stalls or ends in another core state.
+     - serious
+     - Not made yet. It follows the start-up repair, whose sense must hold ARM firmly low.
+     - Row testbus_error with all 180 runs measured, listed in ``signoff/pending``.
+   * - F14
+     - The top transient at slow, 3.6 V spends most of its steps at the two instants where EN_BUF
+       and SEL_V rise, and times out.
+     - serious
+     - Not made yet.
+     - Row test_read_error at every corner and supply, listed in ``signoff/pending``.
+   * - F15
+     - The design notes gave ARM, VREFC and the Schmitt trigger's threshold at fast, 70 C from
+       something other than the waveform.
+     - minor
+     - The notes were corrected from runs of the bench that name them.
+     - The design notes, each figure with its run.
+   * - F16
+     - ``make demo`` ran the test bus with the row's 30 mismatch samples and failed after 38 minutes.
+     - moderate
+     - Not made yet.
+     - The wall time of ``make demo`` on a clean clone, to be recorded in the design notes.

@@ -34,7 +34,9 @@ T-switch between the follower and VREF opens before the follower is turned off.
 
 The core is drawn, so every row below simulates its capacitance-only extraction together with the test
 path's schematics ("extracted"). Figures come from the clean-clone CI run of commit 91b1bc1
-(`signoff run signoff/wavzero.toml`, which ended SIGNOFF OPEN, design notes). Corners: tt (3.0 V,
+(`signoff run signoff/wavzero.toml`, which ended SIGNOFF OPEN, design notes), except the start-up
+rows, which come from `signoff sim` of the startup bench on this tree. That bench now runs the whole
+circuit in normal mode with the kit's pad (design review F9). Corners: tt (3.0 V,
 27 C), slow (ss, 1.8 V, 0 C, high R and C) and fast (ff, 3.6 V, 70 C, low R and C). Rows marked
 "project row" are the project's own.
 
@@ -45,9 +47,11 @@ path's schematics ("extracted"). Figures come from the clean-clone CI run of com
 | core alone, temperature coefficient | at most 150 ppm/C | 47.0 ppm/C | fast | met (extracted, wavzero_core configuration, CI) |
 | line sensitivity, 1.8 to 3.6 V at 27 C | at most 3000 ppm/V | 2159 ppm/V | fast | met (extracted, CI) |
 | output noise, 1 kHz to 10 MHz | at most 150 uV rms | 62.2 uV rms | fast | met (extracted, CI) |
-| start-up to 1%, 10 us and 1 ms ramps, 0 and 70 C | at most 1000 us | 878 us | slow, 10 us, 0 C | met (extracted, CI) |
-| brown-out recovery (project row) | at most 1000 us | 624 us | tt, 1 ms, 70 C | met (extracted, CI) |
-| VREF overshoot after the ramp and after the brown-out return (project row) | at most 10% | 12.2% | fast, 10 us, 70 C | unmet (extracted, CI), listed in signoff/pending |
+| start-up to 1%, 10 us and 1 ms ramps, 0 and 70 C, whole circuit | at most 1000 us | 1467 us | slow, 10 us, 0 C | unmet, and 4 of 12 runs give no figure (extracted, signoff sim), listed in signoff/pending |
+| start-up over 10 mismatch samples, slow, 0 C, 10 us (project row) | at most 1000 us | 1865 us | slow | unmet, and 4 samples give no figure (extracted, signoff sim), listed in signoff/pending |
+| brown-out recovery (project row) | at most 1000 us | 480 us | tt, 70 C | met where measured, 4 of 12 runs give no figure (extracted, signoff sim), listed in signoff/pending |
+| VREF overshoot after the ramp and after the brown-out return (project row) | at most 10% | 8.02% | fast, 70 C | met where measured, 4 of 12 runs give no figure (extracted, signoff sim), listed in signoff/pending |
+| VDD current over any 10 us during the start (project row) | at most 1 uA | 8.02 uA | fast, 70 C | unmet (extracted, signoff sim), listed in signoff/pending |
 | test-bus error, mean and 3 sigma of 30 samples | within 5 mV | | | unmet: 19 of 180 runs give no figure (extracted, CI), listed in signoff/pending |
 | VREF shift on entering a test mode | within 1 mV | -0.0002 mV | fast, 2.5 V | met (extracted, CI) |
 | supply current, normal mode, 3.0 V, 27 C | at most 200 nA | 132.2 nA | tt | met (extracted, CI) |

@@ -340,6 +340,60 @@ say "extraction", which means a run folder of `signoff sim` on the drawn core, r
   repair. The time goes into the controller's clock bursts from 2.5 ms on, where the points are 4 ns
   apart. The cause inside the new circuit was not found. Slow at 1.8 and 2.5 V, tt and fast end.
 
+## Start-up on the whole circuit
+
+The startup bench now runs the wavzero level in normal mode with the kit's pad and 100 pF of tester
+on TEST, VDDD at 0 V and the control pins held low through 2 kohm and 1 pF (design review F9). The
+figures below come from `signoff sim` of that bench on the extraction of this tree unless a run says
+otherwise. Scratch runs used the same deck on the schematic, with the start-up or precharge netlist
+edited as described.
+
+- **No operating point with the pin open.** With the pad and its 100 pF and no DC path, Newton,
+  gmin and source stepping failed at tt, and the fallback transient found the zero state (VREF
+  2.1 mV, scratch run on the schematic). The tester's 1 Gohm input let Newton converge at 27 C, but
+  at 70 C the fallback still found the zero state at tt and slow. Fix: for the operating point the
+  tester holds the pin at 1.0 V through 100 ohm, as in the testbus bench, and the nodesets name the
+  stack and the off test buffer's inner nodes. The bench now also fails when VREF is under 0.5 V in
+  its operating point. At slow, 0 C four of the ten mismatch samples (3, 5, 6 and 10) still land in
+  the zero state.
+- **A settled run that stalls.** At fast, 70 C, 10 us ramp, the whole-circuit transient of the
+  present circuit on the schematic did not end in 900 s. In a trial variant the circuit had settled
+  by 1 ms, a 2 ms run took 8 s, and a 3 ms run did not end in 300 s. With a step limit of 10 us the
+  variant's 11.2 ms run ended in 8 s, and the bench now sets that limit.
+- **The present start-up on the whole circuit.** It settles in 1467 us at slow, 0 C, 10 us ramp
+  (1413 us with the 1 ms ramp), 641 and 548 us at slow, 70 C, 108 us at tt, 70 C and 180 and
+  117 us at fast, 70 C. The six samples that give a figure at slow, 0 C settle in 1192 to 1865 us.
+  VREF peaks 8.02% over its final value at fast, 70 C, on the return from the brown-out. The largest
+  VDD current over 10 us is 8.02 uA at fast, 70 C and 4.73 uA at tt, 70 C. In the same runs on the
+  schematic that window ends at the release, where the Schmitt trigger's stacks conduct (F11). At tt and fast, 0 C, both ramps, the transient stops
+  with "timestep too small", the last step naming a diode of the pad. Every one of these rows is in
+  signoff/pending.
+- **Repair trials, not kept.** Three variants were run on the schematic at the corners and
+  temperatures of the rows (scratch runs of the deck above).
+  - MINJ as four 0.3/10 devices in series with its gate on ARM, ARM clamped by two diode-connected
+    0.3/10 devices, CPGa and CPGb removed: settling took 96 us at slow, 0 C, but at tt the kick
+    drove VREFC to 2.0 V within the ramp and VREF peaked 25% high.
+  - The same with twelve MINJ devices, an nMOS follower from ARM to NG, so that the stack's tails
+    conduct as soon as PG is pulled, and the Schmitt trigger starved by two loop mirrors: 76 us and a start-up peak under 0.3% at tt, 232 us at
+    slow, 0 C. The release still drew 4.1 uA over 10 us at tt, from the interlock gates that a
+    slowly falling Schmitt output drives through their switching band.
+  - With the keep current switched off after the release (ARM then held low by the sense alone),
+    interlock gates of 0.3/5 devices and a 1 um T-switch: 121 us at slow, 0 C, 62 us at tt and
+    61 us at fast, 70 C, 0.70 uA at the release at tt, and a 7.46% peak at fast, 70 C on the
+    brown-out return. In a set of all twelve conditions (with 20 fF added on the Schmitt trigger's
+    inner nodes and gmin at 1e-15) five runs stopped with "timestep too small". Starving the
+    interlock too, from a shared header and footer, turned the follower off (D1 at VDD) while VREF
+    was still joined to it, and VREF dropped from 0.78 to 0.58 V at tt.
+  The stalls are not specific to one change. Applied one at a time to the present circuit, removing
+  CPGa and CPGb, the 1 um T-switch and the MINJ string each made one to three of four runs stop,
+  while the present circuit ran all twelve conditions on the schematic without a stall. Lower gmin (1e-15), `itl4=100`, reltol 1e-4,
+  trap integration, rshunt of 1 Tohm, a larger chgtol and a pin held by 100 ohm each moved the
+  stalls between runs without removing them. The cause inside ngspice's step control has not been
+  found, so no trial was drawn.
+- **VREF on the brown-out return.** In the trials VREF rose 46 mV within the 10 us return of VDD
+  at tt while VREFC reached only 0.93 V, too little to move VREF through the filter in that time
+  (scratch run, second variant). The coupling path has not been traced.
+
 ## Runs outside CI
 
 - **tc at tt, 30 samples** (seed 3, `signoff sim tc`, merge commit 9c4743b with the bench changes
