@@ -224,10 +224,14 @@ say "extraction", which means a run folder of `signoff sim` on the drawn core, r
   only while ARM is high, which keeps the precharge fast at slow, where ARM stays high for most of
   it.
 - **Release order.** The three-inverter chain let ENB lead EN, so MOFF3 grounded FOUT through the
-  closed T-switch. Fix: a Schmitt trigger on TMR (rising threshold 0.56 VDD, falling 0.4 to 0.6 V)
-  and a NAND/NOR interlock, so ES falls before EF and EF rises before ES. The Schmitt trigger's
-  long input devices hold its crowbar current under about 6 uA while TMR nears the threshold (tt,
-  0 C), where a first sizing with short devices drew 81 uA (fast, 70 C).
+  closed T-switch. Fix: a Schmitt trigger on TMR and a NAND/NOR interlock, so ES falls before EF
+  and EF rises before ES. Read as TMR where X crosses VDD/2, the rising threshold is 1.89 V or
+  0.525 VDD at fast and 1.13 V or 0.626 VDD at slow (startup bench at fast, 70 C and at slow, 0 C,
+  10 us ramp, extraction of commit c54062f). A scratch transient of the same extraction, with TMR
+  driven from a source up and down over 1 ms each, gives 0.527 and 0.626 VDD rising and 0.64 and
+  0.39 V falling at fast and slow. The Schmitt trigger's long input devices hold its crowbar current
+  under about 6 uA while TMR nears the threshold (tt, 0 C), where a first sizing with short devices
+  drew 81 uA (fast, 70 C).
 - **Brown-out return re-armed the follower.** The timer follows the dipped supply to 1.0 V, which the
   old first inverter read as low once VDD returned, so the follower tracked VREFC's excursion and was
   released into the filter. The Schmitt trigger's falling threshold lies under 1.0 V, so VREF now
@@ -236,22 +240,34 @@ say "extraction", which means a run folder of `signoff sim` on the drawn core, r
   threshold removed the fast overshoot but let VREFC sag into the low state at tt and 0 C, where it
   stayed for 3 ms. It was not kept.
 - **Kick strength between slow and fast is not closed.** The kick current rises steeply with ARM,
-  which CC couples up to about 0.7 VDD. On the extraction at slow, 0 C the first kick (MINJ 0.3/10,
-  CC 0.1 pF) did not start the loop until 2.3 ms after the ramp (settle 2921 us). MINJ 0.3/5 with
-  CC 0.15 pF gives 878 us there, but VREF overshoots 10.2 and 12.2% at fast with the 10 us ramp
-  (0 and 70 C). In between, MINJ 0.3/7.5 gave 1137 us and 9.5%, and 0.3/10 gave 1440 us and 8.2%.
-  A two-diode clamp on ARM stopped the start at slow, a three-diode clamp and a weaker VREFC sense
-  made the fast overshoot worse, and one base tail unit gave 4.7% at fast but 1493 us at slow. The
-  tree keeps MINJ 0.3/5 and lists the overshoot at fast in signoff/pending.
-- **What the waveform shows.** The fast, 10 us, 70 C case of the clean-clone CI run of commit
-  91b1bc1, run again by hand with VREFC, ARM, TMR and the enables saved: ARM is lifted to 1.4 V by
-  CC during the ramp, the kick drives VREFC to 2.22 V at 10 us, and VREFC then rings (0.96, 0.87,
-  0.83 and 0.85 V at 31, 61, 111 and 210 us) before it settles near 0.80 V by 410 us. The follower
-  carries VREF to its 0.895 V peak at 49 us, and the timer releases at about 210 us with VREFC still
-  6.5% high. With the 1 ms ramp the peak (0.849 V, 6.6%) comes at the end of the ramp. The kick's
-  current is set by ARM's capacitive lift through MKR and MKN, not by a fixed limit, which is why one
-  size cannot serve both slow and fast; a kick drawn from a fixed current, and a release gated by
-  VREFC near its final value rather than by time alone, are the repairs still to make.
+  which CC lifts during the ramp to 2.37 V at fast, 70 C (0.66 of the final 3.6 V) and to 1.42 V at
+  slow, 0 C (0.79 VDD). On the extraction at slow, 0 C the first kick (MINJ 0.3/10, CC 0.1 pF) did
+  not start the loop until 2.3 ms after the ramp (settle 2921 us). MINJ 0.3/5 with CC 0.15 pF gives
+  878 us there, but VREF overshoots 10.2 and 12.2% at fast with the 10 us ramp (0 and 70 C). The
+  kept kick's figures come from `signoff sim` of the startup bench with the 10 us ramp on the
+  extraction of commit c54062f, and ARM's lift from its slow and fast, 70 C run folders, run again
+  by hand with ARM saved. In between, MINJ 0.3/7.5 gave 1137 us and 9.5%, and 0.3/10 gave 1440 us
+  and 8.2%. A two-diode clamp on ARM stopped the start at slow, a three-diode clamp and a weaker
+  VREFC sense made the fast overshoot worse, and one base tail unit gave 4.7% at fast but 1493 us at
+  slow. The tree keeps MINJ 0.3/5 and lists the overshoot at fast in signoff/pending.
+- **What the waveform shows.** The run is `signoff sim` of the startup bench at fast, 70 C, with the
+  10 us ramp, on the extraction of commit c54062f, run again by hand with VREFC, ARM, TMR, X and the
+  enables saved. CC lifts ARM to 2.37 V at 8.7 us, while VDD is still at 3.1 V, and the kick drives
+  VREFC to 2.22 V at 11 us. From there VREFC falls without ringing (0.964, 0.871, 0.825 and 0.803 V
+  at 30, 60, 111 and 209 us). The follower carries VREF to its 0.895 V peak at 49 us, 12.2% over
+  the final 0.797 V, while VREFC is still 0.892 V. The timer releases at 209.6 us, when VREFC is
+  0.71% over its final value and VREF 1.2%.
+- **Charge injection at the release.** In the same run the T-switch opening kicks VREFC by -66 mV
+  and then +82 mV against its level before the release, all within 10 ns, and VREFC is back within
+  5 mV of that level 7 us later. VREF steps down by 2.5 mV. VREFC's 0.85 V at 210 us is the tail of
+  this kick (0.849 V at 210.03 us), not a ring of the loop. VREFC is then within 1 mV of its final
+  value from 384 us.
+- **Where the fast overshoot comes from.** With VREFC within 1% at the release, the overshoot is
+  made while the follower copies VREFC's decay from the kick, so a release gated by VREFC would not
+  lower it. With the 1 ms ramp the peak (0.849 V, 6.6%) comes at 1.002 ms, at the end of the ramp
+  (the same bench at fast, 70 C, 1 ms ramp, same commit). The kick's current is set by ARM's
+  capacitive lift through MKR and MKN, not by a fixed limit, which is why one size cannot serve both
+  slow and fast. A kick drawn from a fixed current is the repair still to make.
 - **Static currents.** The extraction carries no device names, so the start-up's and the precharge's
   shares were measured on the schematic, each block on a supply of its own (scratch transient,
   mean of 1.4 to 1.5 ms after a 10 us ramp to 3.0 V): start-up 1.61 nA at tt and 27 C (1.75 nA at
