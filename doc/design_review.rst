@@ -172,8 +172,8 @@ is not made yet says so, and its rows stand in ``signoff/pending``. Figures quot
        from conducting hard while the supply steps. The follower's tail is 2 IP, with 6 IP more
        only while ARM is high. A Schmitt trigger reads the timer, and a NAND/NOR interlock closes
        the T-switch after the follower is on and stops the follower only after the switch is
-       open. The Schmitt trigger's falling threshold (0.4 to 0.6 V) lies under the 1.0 V the
-       timer keeps through a dip, so a brown-out return no longer re-arms the follower while
+       open. The Schmitt trigger's falling threshold (0.39 V at slow, 0.64 V at fast, design notes)
+       lies under the 1.0 V the timer keeps through a dip, so a brown-out return no longer re-arms the follower while
        VREFC is still disturbed.
      - Rows startup, brownout and the project row vref_overshoot_pct (VREF's peak after the ramp
        and after the brown-out return over its final value, at most 10%) at 0 and 70 C with both
@@ -181,11 +181,13 @@ is not made yet says so, and its rows stand in ``signoff/pending``. Figures quot
        115 to 588 us (tt), 399 to 878 us (slow), 219 to 497 us (fast); brown-out recovery 403 to
        624, 466 to 554 and 388 to 407 us; overshoot 2.5 to 7.5, 2.6 to 2.9 and 6.6 to 12.2%. The
        overshoot is over its limit at fast with the 10 us ramp (10.2% at 0 C, 12.2% at 70 C) and
-       is listed in ``signoff/pending``. A waveform of the CI run's fast, 10 us, 70 C case (run again
-       by hand with VREFC, ARM and the enables saved) shows VREFC still reaching 2.22 V at the end of
-       the ramp and ringing (0.96, 0.87, 0.83, 0.85 V at 31, 61, 111 and 210 us), and the release
-       at 210 us with VREFC 6.5% over its final value. The kick's current follows ARM's capacitive
-       lift rather than a fixed limit, so the first and third parts of the fix are not complete. The same commit reads tc_typical 40.2 ppm/C (tc bench,
+       is listed in ``signoff/pending``. The fast, 10 us, 70 C case on the extraction of commit c54062f
+       (run again by hand with VREFC, ARM and the enables saved) shows ARM lifted to 2.37 V, VREFC
+       reaching 2.22 V at 11 us and then falling without ringing (0.964, 0.871, 0.825 and 0.803 V
+       at 30, 60, 111 and 209 us), and the release at 209.6 us with VREFC 0.71% over its final
+       value. The overshoot is made while the follower copies VREFC's decay from the kick, and the
+       kick's current follows ARM's capacitive lift rather than a fixed limit, so the first part of
+       the fix is not complete (see F10). The same commit reads tc_typical 40.2 ppm/C (tc bench,
        tt), precharge_pm_deg 89.5, 90.2 and 89.5 deg at tt, slow and fast (stability
        bench) and 132.2 nA (iq bench, tt), and ``signoff/wavzero_core.toml`` ends SIGNOFF PASS.
    * - F5
