@@ -72,7 +72,7 @@ if enmax > 0.1
 end
 let vop = v(VREF)
 if vop < 0.5
-  echo "startup: VREF at $&vop V in the operating point: not the conducting state"
+  echo "startup: VREF at $&vop V in the operating point: not a settled, conducting state"
   quit 1
 end
 set vfinal = $&vop

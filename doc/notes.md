@@ -365,13 +365,14 @@ otherwise. Scratch runs used the same deck on the schematic, with the start-up o
 edited as described.
 
 - **No operating point with the pin open.** With the pad and its 100 pF and no DC path, Newton,
-  gmin and source stepping failed at tt, and the fallback transient found the zero state (VREF
-  2.1 mV, scratch run on the schematic). The tester's 1 Gohm input let Newton converge at 27 C, but
-  at 70 C the fallback still found the zero state at tt and slow. Fix: for the operating point the
-  tester holds the pin at 1.0 V through 100 ohm, as in the testbus bench, and the nodesets name the
-  stack and the off test buffer's inner nodes. The bench now also fails when VREF is under 0.5 V in
-  its operating point. At slow, 0 C four of the ten mismatch samples (3, 5, 6 and 10) still land in
-  the zero state.
+  gmin and source stepping failed at tt, and the fallback transient ended with VREF at 2.1 mV
+  (scratch run on the schematic). The tester's 1 Gohm input let Newton converge at 27 C, but
+  at 70 C Newton failed again at tt and slow and the fallback ended with VREF at 3 to 7 mV. Fix: for
+  the operating point the tester holds the pin at 1.0 V through 100 ohm, as in the testbus bench,
+  and the nodesets name the stack and the off test buffer's inner nodes. The bench now also fails
+  when VREF is under 0.5 V in its operating point, which the ARM and EF checks had let pass. At
+  slow, 0 C four of the ten mismatch samples (3, 5, 6 and 10) still fail Newton, gmin and source
+  stepping, and the fallback ends with VREF at 2.0 to 2.7 mV, so they give no figure.
 - **A settled run that stalls.** At fast, 70 C, 10 us ramp, the whole-circuit transient of the
   present circuit on the schematic did not end in 900 s. In a trial variant the circuit had settled
   by 1 ms, a 2 ms run took 8 s, and a 3 ms run did not end in 300 s. With a step limit of 10 us the
