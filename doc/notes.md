@@ -404,9 +404,20 @@ edited as described.
   The stalls are not specific to one change. Applied one at a time to the present circuit, removing
   CPGa and CPGb, the 1 um T-switch and the MINJ string each made one to three of four runs stop,
   while the present circuit ran all twelve conditions on the schematic without a stall. Lower gmin (1e-15), `itl4=100`, reltol 1e-4,
-  trap integration, rshunt of 1 Tohm, a larger chgtol and a pin held by 100 ohm each moved the
-  stalls between runs without removing them. The cause inside ngspice's step control has not been
-  found, so no trial was drawn.
+  trap integration, maxord 1, `.option cshunt` of 1 or 10 fF, rshunt of 1 Tohm, a larger chgtol
+  and a pin held by 100 ohm each moved the stalls between runs without removing them, so no trial
+  was drawn.
+- **What stops those transients.** In four of five stalls examined the run stops in the step that
+  holds the Schmitt trigger's flip (TMR at its threshold, X just leaving the rail, for example
+  y_nocpg at fast, 0 C, 10 us ramp at 305.8 us), and the fifth during the supply ramp. With
+  `set ngdebug` every stalled run logs "non-convergence, node en_buf is nan", so Newton's first
+  failure at the flip leaves a NaN solution and every shorter retry fails at once (13 cuts from
+  10 us to 1.25e-17 s at one time point). The same flip with a 1 us step limit cut the step four
+  times and recovered with no NaN, so the failure is normal and only the NaN turns it into a stall.
+  The device named in the message ("trouble with" a pad diode, en_buf or ARM) is not the cause.
+  Reading ngspice's transient code suggests that a failed step is retried from the NaN iterate for
+  the OSDI models, which the built-in diodes avoid; this was not confirmed in a build of ngspice. A
+  1 us step limit passed three of five stalling runs at five times the run time, and is not kept.
 - **VREF on the brown-out return.** In the trials VREF rose 46 mV within the 10 us return of VDD
   at tt while VREFC reached only 0.93 V, too little to move VREF through the filter in that time
   (scratch run, second variant). The coupling path has not been traced.
