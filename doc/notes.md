@@ -484,3 +484,10 @@ OPEN: its spec check took 2469 s with 18 of 26 rows passed, and every failure wa
 - The planted circuit fault tbuf_miller_cap could catch nothing, since its row fails without it.
 - The model and flow rows have no bench yet.
 
+
+The clean-clone run of commit 8549f74 (the whole-circuit startup bench) ran alone on the 8 cores
+with an empty HOME and exited 0 after 46 min 18 s. pytest passed (56), `signoff run
+signoff/wavzero_core.toml` ended SIGNOFF PASS, and `signoff run signoff/wavzero.toml` ended SIGNOFF
+OPEN with its spec check in 2317 s (16 of 28 items passed) and its fault check in 433 s, every
+failure on signoff/pending. The startup bench's figures were those of the `signoff sim` runs in the
+section on the whole circuit above, with the same four runs and four samples giving no figure.
