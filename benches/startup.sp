@@ -139,36 +139,23 @@ echo "vref_final_v = $&vfinal"
 * Charge drawn from VDD on a 1 us grid, differenced over 10 us, from 50 us after the
 * ramp's end to the end of the start-up window, and from 50 us after the brown-out
 * return to the end of the run.
+linearize i(viddq)
+let q = integ(i(viddq))
+let nq = length(q)
 let k0 = floor((ramp_s + 50u) / 1u)
 let k1 = floor(4.2m / 1u) - 10
 let kb0 = floor((9.22m + 50u) / 1u)
 let kb1 = floor(11.2m / 1u) - 10
-set k0 = "$&k0"
-set k1 = "$&k1"
-set kb0 = "$&kb0"
-set kb1 = "$&kb1"
-linearize i(viddq)
-let q = integ(i(viddq))
-let nq = length(q)
-let iwin = 0
-let k0 = $k0
-let k1 = $k1
-let kb0 = $kb0
-let kb1 = $kb1
 if kb1 + 10 >= nq
   echo "startup: current window past the end of the run"
   quit 1
 end
+let iwin = 0
 let k = k0
-while k <= k1
-  let w = (q[k + 10] - q[k]) / 10u
-  if w > iwin
-    let iwin = w
-  end
-  let k = k + 1
-end
-let k = kb0
 while k <= kb1
+  if k > k1 & k < kb0
+    let k = kb0
+  end
   let w = (q[k + 10] - q[k]) / 10u
   if w > iwin
     let iwin = w
