@@ -42,8 +42,8 @@ cpg_p pg_p vddp 1p
 vtmr_p xpc.xpre.tmr 0 0
 iinj_p 0 vrefc_p dc 0 ac 1n
 .nodeset v(xpc.arm)=0 v(vref_p)=0.85 v(vrefc_p)=0.85 v(pg_p)={vdd-0.75} v(ng_p)=0.6
-+ v(xpc.xloop.sr)=0.065 v(xpc.xpre.ef)={vdd} v(xpc.xpre.efb)=0 v(xpc.xpre.fout)=0.85
-+ v(xpc.xpre.x)={vdd} v(xpc.xpre.es)={vdd} v(xpc.xpre.esb)=0 v(xpc.xstart.kn)=0
++ v(xpc.xloop.sr)=0.065 v(xpc.xpre.ef)={vdd} v(xpc.hold)=0 v(xpc.xpre.fout)=0.85
++ v(xpc.xpre.x)={vdd} v(xpc.xpre.es)={vdd} v(xpc.xpre.esb)=0
 
 * The buffer's feedback is a wire inside tbuf, so the loop is not cut. VREF is driven
 * through 1 F, open at DC so that the core sets the operating point, and the loop gain
@@ -55,13 +55,13 @@ cinj drv_inj VREF 1
 * Start every operating point near the conducting, released state of the core, and the buffer
 * near its enabled state. From the off buffer's guess, Newton, gmin and source stepping all fail
 * on the extracted core, and the fallback transient leaves VREF where the 1 F source holds it.
-* The stack is left free, as in the testbus bench, and the precharge's interlock and the
-* start-up's kick mirror are set to their released states.
+* The stack is left free, as in the testbus bench, and the precharge's interlock is set
+* to its released state.
 .nodeset v(xwz.xbuf.tail)=1.78 v(xwz.xbuf.tu)=1.78 v(xwz.xbuf.v1)=0.67 v(xwz.xbuf.d2)=0.55
 + v(xwz.xbuf.pb)={vdd-0.82} v(xwz.xbuf.nb)=0.56 v(xwz.buf)=0.85 v(TEST)=0.85 v(PAD)=0.85
 .nodeset v(xwz.xcore.arm)=0 v(VREF)=0.85 v(xwz.VREFC)=0.85 v(xwz.PG)={vdd-0.75} v(xwz.ng)=0.6
-+ v(xwz.xcore.xloop_sr)=0.065 v(xwz.xcore.xpre_tmr)={vdd} v(xwz.xcore.xpre_ef)=0 v(xwz.xcore.xpre_efb)={vdd}
-+ v(xwz.xcore.xpre_x)=0 v(xwz.xcore.xpre_es)=0 v(xwz.xcore.xpre_esb)={vdd} v(xwz.xcore.xstart_kn)=0
++ v(xwz.xcore.xloop_sr)=0.065 v(xwz.xcore.xpre_tmr)={vdd} v(xwz.xcore.xpre_ef)=0 v(xwz.xcore.hold)={vdd}
++ v(xwz.xcore.xpre_x)=0 v(xwz.xcore.xpre_es)=0 v(xwz.xcore.xpre_esb)={vdd}
 
 .control
 set num_threads=1

@@ -48,8 +48,8 @@ vtester force 0 1.0
 * guess of those, Newton failed at 70 C and the fallback transient found the zero state.
 .nodeset v(xwz.xcore.arm)=0 v(VREF)=0.85 v(xwz.VREFC)=0.85 v(xwz.PG)={vdd-0.75} v(xwz.ng)=0.6
 + v(xwz.xcore.xstack_a)=0.62 v(xwz.xcore.xstack_b)=0.75 v(xwz.xcore.xstack_s1)=0.12 v(xwz.xcore.xstack_s2)=0.22
-+ v(xwz.xcore.xloop_sr)=0.065 v(xwz.xcore.xpre_tmr)={vdd} v(xwz.xcore.xpre_ef)=0 v(xwz.xcore.xpre_efb)={vdd}
-+ v(xwz.xcore.xpre_x)=0 v(xwz.xcore.xpre_es)=0 v(xwz.xcore.xpre_esb)={vdd} v(xwz.xcore.xstart_kn)=0
++ v(xwz.xcore.xloop_sr)=0.065 v(xwz.xcore.xpre_tmr)={vdd} v(xwz.xcore.xpre_ef)=0 v(xwz.xcore.hold)={vdd}
++ v(xwz.xcore.xpre_x)=0 v(xwz.xcore.xpre_es)=0 v(xwz.xcore.xpre_esb)={vdd}
 + v(xwz.xbuf.tu)={vdd} v(xwz.xbuf.bu)={vdd} v(xwz.xbuf.pb)={vdd} v(xwz.xbuf.tail)=0 v(xwz.xbuf.v1)=0
 + v(xwz.xbuf.d2)=0 v(xwz.xbuf.ml1s1)=0 v(xwz.xbuf.ml1s2)=0 v(xwz.xbuf.ml2s1)=0 v(xwz.xbuf.ml2s2)=0
 + v(xwz.xbuf.nb)=0 v(xwz.buf)=0
@@ -80,8 +80,28 @@ set vfinal = $&vop
 * START-UP FROM 0 V AND BROWN-OUT
 alter vtester dc = 0
 alter rtester = 1G
-* Without a step limit the fast corner stalled in the settled state, long after the start.
-tran 1u 11.2m 0 10u
+* The kit's MOS models have no Newton limiting, and after one failed iteration at a fast edge
+* ngspice retries the step from the diverged solution, which ends the run with "timestep too
+* small". A 1 us step limit, a charge tolerance under the few fF of the start-up's inner nodes
+* and trtol=1 keep the steps short through the kick and the release. A run that still stops is
+* made again with a shorter limit, and each stop is printed.
+option chgtol=1e-17 trtol=1
+tran 1u 11.2m 0 1u
+let tlast = time[length(time) - 1]
+if tlast < 11.19m
+  echo "startup: the transient stopped at $&tlast s with a 1 us step limit"
+  tran 1u 11.2m 0 0.7u
+  let tlast = time[length(time) - 1]
+end
+if tlast < 11.19m
+  echo "startup: the transient stopped at $&tlast s with a 0.7 us step limit"
+  tran 1u 11.2m 0 0.45u
+  let tlast = time[length(time) - 1]
+end
+if tlast < 11.19m
+  echo "startup: the transient stopped at $&tlast s with a 0.45 us step limit"
+  quit 1
+end
 let vfinal = $vfinal
 let band = 0.01 * vfinal
 let err = abs(v(VREF) - vfinal)

@@ -8,7 +8,7 @@ cpg pg vdd 1p
 * start the operating point near the conducting, released state
 .nodeset v(xdut.arm)=0 v(vref)=0.85 v(vrefc)=0.85 v(pg)={vdd-0.75} v(ng)=0.6
 + v(xdut.xstack.a)=0.62 v(xdut.xstack.b)=0.75 v(xdut.xstack.s1)=0.12 v(xdut.xstack.s2)=0.22
-+ v(xdut.xloop.sr)=0.065 v(xdut.xpre.tmr)={vdd} v(xdut.xpre.ef)=0 v(xdut.xpre.efb)={vdd}
++ v(xdut.xloop.sr)=0.065 v(xdut.xpre.tmr)={vdd} v(xdut.xpre.ef)=0 v(xdut.hold)={vdd}
 
 .control
 set num_threads=1

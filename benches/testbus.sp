@@ -39,12 +39,12 @@ rtester drv_tester PAD 100
 * buffered mode, and the fallback transient then stops where the pad's diode model steps.
 * The stack is left free. Its typical guess misses the slow corner by up to 56 mV (xstack_a),
 * and from it Newton, gmin and source stepping all failed in normal mode on some samples.
-* The precharge's interlock and the start-up's kick mirror are set to their released states.
+* The precharge's interlock is set to its released state.
 .nodeset v(xwz.xbuf.tail)=1.78 v(xwz.xbuf.tu)=1.78 v(xwz.xbuf.v1)=0.67 v(xwz.xbuf.d2)=0.55
 + v(xwz.xbuf.pb)={vdd-0.82} v(xwz.xbuf.nb)=0.56 v(xwz.buf)=0.85 v(TEST)=0.85 v(PAD)=0.85
 + v(xwz.xcore.arm)=0 v(VREF)=0.85 v(xwz.VREFC)=0.85 v(xwz.PG)={vdd-0.75} v(xwz.ng)=0.6
-+ v(xwz.xcore.xloop_sr)=0.065 v(xwz.xcore.xpre_tmr)={vdd} v(xwz.xcore.xpre_ef)=0 v(xwz.xcore.xpre_efb)={vdd}
-+ v(xwz.xcore.xpre_x)=0 v(xwz.xcore.xpre_es)=0 v(xwz.xcore.xpre_esb)={vdd} v(xwz.xcore.xstart_kn)=0
++ v(xwz.xcore.xloop_sr)=0.065 v(xwz.xcore.xpre_tmr)={vdd} v(xwz.xcore.xpre_ef)=0 v(xwz.xcore.hold)={vdd}
++ v(xwz.xcore.xpre_x)=0 v(xwz.xcore.xpre_es)=0 v(xwz.xcore.xpre_esb)={vdd}
 
 .control
 set num_threads=1

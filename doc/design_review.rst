@@ -255,17 +255,19 @@ is not made yet says so, and its rows stand in ``signoff/pending``. Figures quot
      - The kick is the subthreshold current of MKR and MINJ, set by how far CC lifts ARM, so it spans
        decades between corners and is about a nanoamp at slow, 0 C.
      - serious
-     - Not made yet. A bounded kick that is strong at slow was tried on the schematic (design
-       notes), but the whole-circuit transient of each trial stopped with "timestep too small" at
-       some corners, so none was drawn.
+     - Made and drawn: twelve series MINJ devices on ARM clamped near two thresholds, MKNG lifting
+       NG, the keep cut by MKSW after the release, CPGa and CPGb removed. On the schematic every
+       condition settled within 176 us and ten samples at slow, 0 C within 201 us (design notes).
+       The extraction runs are not finished.
      - Rows startup and startup_samples (10 samples at slow, 0 C, 10 us ramp), listed in
        ``signoff/pending``.
    * - F11
      - The Schmitt trigger's two stacks conduct while TMR rises through its band, microamps for 100
        to 200 us on every start, and the release kicks VREFC through the T-switch's charge.
      - serious
-     - Not made yet. A current-starved Schmitt trigger, interlock gates of long devices and a
-       quarter-width T-switch were tried on the schematic (design notes).
+     - Made and drawn: a three-inverter threshold chain with no feedback, every stage and interlock
+       gate fed through its own IP/2 header, and a 1 um T-switch. On the schematic the largest
+       10 us current is 0.71 uA (0.81 uA over ten samples). The extraction runs are not finished.
      - Project row startup_current_ua (largest VDD current over any 10 us from 50 us after the
        ramp, at most 1 uA): 8.02 uA at fast, 70 C on the present circuit, listed in
        ``signoff/pending``.

@@ -239,8 +239,8 @@ row lower $yLower {NG -1.9 A -2.5 B -3.1 VREFC -3.7}
 row R1 $yR1 {NG 1.8 PG 1.2 S1 0.6 S2 0.0 SR -0.6 VSS -1.2}
 row R2 $yR2 {NG 1.8 PG 1.2 S1 0.6 S2 0.0 SR -0.6 VSS -1.2}
 row R3 $yR3 {NG 1.8 PG 1.2 VREFC 0.6 SR -0.6 VSS -1.2}
-row R4 $yR4 {VDD 2.4 VREFC 1.8 ARM 1.2 PG 0.6 A 0.0 B -0.6 S1 -1.2 VSS -1.8 KN -2.4}
-row R5 $yR5 {VDD 4.0 B 3.0 D3 2.0 VREFC 1.0 D5 0.0 VSS -1.0 S2 -2.0 A -3.0 S1 -4.0}
+row R4 $yR4 {VDD 2.4 VREFC 1.8 ARM 1.2 A 0.0 B -0.6 S1 -1.2 VSS -1.8 CL1 -2.4 NG -3.0}
+row R5 $yR5 {VDD 4.0 B 3.0 D3 2.0 VREFC 1.0 D5 0.0 VSS -1.0 S2 -2.0 A -3.0 S1 -4.0 ARM -4.6 PG -5.2}
 row R6 $yR6 {VREFC 1.2 S2 0.0 VSS -1.2}
 
 trunk VSS 0.8 1.0
@@ -432,18 +432,24 @@ trunk VREF 124.0
 
 # PRECHARGE
 # Timer, follower with its tail units and the T-switch in two nMOS rows and one pMOS row
-# between the filter and the stack. The Schmitt trigger and the enable logic extend the
-# second and third rows to the right of the timer capacitor.
+# between the filter and the stack. The threshold chain and the interlock fill the right
+# of these rows under the timer capacitor, with a second pMOS row above the third.
 
 set yP1 68.0
 set yP2 76.8
 set yP3 87.5
 
 row P1 $yP1 {NG 1.2 TBK 0.6 TB 0.0 VSS -1.2}
-row P2 $yP2 {VDD 6.0 TMR 5.4 ARM 4.8 X 4.2 SN 3.6 NA 3.0 EFB 2.4 ES 1.8 ESB 1.2 EF 0.6 TB 0.0 TBK -0.6
-    TAIL -1.2 VREFC -1.8 D1 -2.4 FOUT -3.0 MID -3.6 VREF -4.2 VSS -4.8}
-row P3 $yP3 {VSS 6.5 NO 5.9 EFB 5.3 SP 4.7 X 4.1 VDD 3.5 PG 2.7 TMR 2.1 D1 1.5 FOUT 0.9 ES 0.3 ESB -0.3 EF -0.9
+row P2 $yP2 {VDD 6.0 TMR 5.4 PG 4.8 X 4.2 X2 3.6 X1 3.0 EFB 2.4 ES 1.8 ESB 1.2 EF 0.6 TB 0.0 TBK -0.6
+    TAIL -1.2 VREFC -1.8 D1 -2.4 FOUT -3.0 MID -3.6 VREF -4.2 VSS -4.8 ARM -5.4}
+row P3 $yP3 {VDD 3.5 PG 2.7 TMR 2.1 D1 1.5 FOUT 0.9 ES 0.3 ESB -0.3 EF -0.9
     TAIL -1.5 MID -2.1 VREF -2.7 VREFC -3.3 ARM -3.9}
+
+# The interlock's pMOS keep the P3 tracks of their shared nets and put HA, X and EFB on
+# the tracks of ARM, MID and TAIL, which end left of x = 76: nothing of those three may
+# move right of there.
+row Q3 $yP3 {VDD 3.5 PG 2.7 ES 0.3 ESB -0.3 EF -0.9 EFB -1.5 X -2.1 HA -3.9}
+row P4 $yP3 {EF 7.1 EFB 6.5 ARM 5.9 VDD 3.5 PG 2.7}
 
 dummy DP1a nmos 2 10 [col 0] $yP1 P1 VSS
 foreach name {XMTLa XMTLb XMTLc XMTLd XMTLe XMTLf XMTLg XMTLh} c {1 2 3 4 5 6 7 8} {
@@ -460,11 +466,11 @@ set yHigh [expr {$yP2 + 2.8}]
 set yLow [expr {$yP2 - 3.0}]
 mos XMEN nmos 2 1 56.0 $yHigh P2 TAIL EF TB
 mos XMTR nmos 1 1 62.2 $yHigh P2 TMR ARM VSS
-mos XMENK nmos 2 1 68.4 $yHigh P2 TAIL ARM TBK
+mos XMENK nmos 2 1 68.4 $yHigh P2 TAIL EF TBK
 mos XMOFF3 nmos 0.5 0.5 59.1 $yLow P2 FOUT EFB VSS
-mos XMS1N nmos 4 0.5 65.3 $yLow P2 MID ES FOUT
-mos XMS2N nmos 4 0.5 71.5 $yLow P2 VREF ES MID
-mos XMS3N nmos 4 0.5 77.7 $yLow P2 VREFC ESB MID
+mos XMS1N nmos 1 0.5 65.3 $yLow P2 MID ES FOUT
+mos XMS2N nmos 1 0.5 71.5 $yLow P2 VREF ES MID
+mos XMS3N nmos 1 0.5 77.7 $yLow P2 VREFC ESB MID
 
 # the timer's current source as its two series devices, joined in metal1
 mos XMTCb pmos 0.45 10 8.7 $yP3 P3 TMR PG -
@@ -474,16 +480,9 @@ mos XMPL1 pmos 2 4 31.0 $yP3 P3 D1 D1 VDD
 mos XMPL2 pmos 2 4 38.0 $yP3 P3 FOUT D1 VDD
 mos XMOFF1 pmos 0.5 0.5 56.5 $yP3 P3 D1 EF VDD
 mos XMOFF2 pmos 0.5 0.5 60.5 $yP3 P3 TAIL EF VDD
-mos XMS1P pmos 4 0.5 64.5 $yP3 P3 MID ESB FOUT
-mos XMS2P pmos 4 0.5 68.5 $yP3 P3 VREF ESB MID
-mos XMS3P pmos 4 0.5 72.5 $yP3 P3 VREFC ES MID
-
-rect nwell 2.3 [expr {$yP3 - 3.9}] 80.0 [expr {$yP3 + 4.5}]
-ntap 3.0 [expr {$yP3 + 3.15}] 79.2 [expr {$yP3 + 3.85}]
-foreach x {4.0 27.0 79.0} {
-    cut via1 $x [expr {$yP3 + 3.5}]
-    link P3 VDD $x [expr {$yP3 + 3.5}]
-}
+mos XMS1P pmos 1 0.5 64.5 $yP3 P3 MID ESB FOUT
+mos XMS2P pmos 1 0.5 68.5 $yP3 P3 VREF ESB MID
+mos XMS3P pmos 1 0.5 72.5 $yP3 P3 VREFC ES MID
 
 # timer capacitor, its bottom plate strapped to the filter's
 place XCT [device cap_cmim w 26 l 26] 108.5 78.5
@@ -513,45 +512,74 @@ foreach row {P1 P2} {
     }
 }
 
-# Schmitt trigger on the timer, then the interlock that closes the T-switch only after
-# the follower is on and stops the follower only after the switch is open
-mos XMT1N nmos 0.5 5 137.0 $yHigh P2 SN TMR VSS
-mos XMT2N nmos 0.5 1 143.0 $yHigh P2 X TMR SN
-mos XMT3N nmos 0.3 5 149.0 $yHigh P2 SN X VDD
-foreach {name x d g s} {
-    XMA1N 154.0 ESB X NA
-    XMA2N 158.0 NA EF VSS
-    XMS4N 162.0 ES ESB VSS
-    XMO1N 166.0 EFB X VSS
-    XMO2N 170.0 EFB ES VSS
-    XMF4N 174.0 EF EFB VSS
+# threshold chain and interlock
+# The nMOS sit on the switches' line and each pMOS stage beside its PG header, joined in
+# metal1: the chain's in the top of P2, the interlock's in P3 and the EF driver in P4.
+# The nMOS and the chain's pMOS reach the same P2 tracks from both sides, so keep their
+# risers 0.5 um apart when moving either.
+
+mos XMI1N nmos 0.3 10 86.5 $yLow P2 X1 TMR VSS
+foreach {name x left gate right} {
+    XMI2N 94.3 VSS X1 X2
+    XMI3N 97.0 VSS X2 X
+    XMA1N 100.0 ESB X -
+    XMA2N 102.2 - EF VSS
+    XMS4N 105.0 VSS ESB ES
+    XMO1N 108.2 EFB X VSS
+    XMO2N 111.0 VSS ES EFB
+    XMF4N 113.8 VSS EFB EF
 } {
-    mos $name nmos 0.5 0.5 $x $yHigh P2 $d $g $s
+    mos $name nmos 0.3 1 $x $yLow P2 $left $gate $right
 }
-foreach x {146.0 165.0 177.0} {
-    row_tie P2 $x
+rect metal1 100.69 [expr {$yLow - 0.1}] 101.51 [expr {$yLow + 0.1}]
+
+set yChain [expr {$yP2 + 3.5}]
+foreach {header stage x w in out} {
+    XMH1 XMI1P 85.4 0.5 TMR X1
+    XMH2 XMI2P 98.8 0.3 X1 X2
+    XMH3 XMI3P 112.6 0.3 X2 X
+} {
+    mos $header pmos 0.5 10 $x $yChain P2 VDD PG -
+    mos $stage pmos $w 1 [expr {$x + 6.8}] $yChain P2 - $in $out
+    rect metal1 [expr {$x + 5.19}] [expr {$yChain - 0.1}] [expr {$x + 6.11}] [expr {$yChain + 0.1}]
 }
 
-mos XMT1P pmos 0.5 10 137.0 $yP3 P3 SP TMR VDD
-mos XMT2P pmos 0.5 1 145.0 $yP3 P3 X TMR SP
-mos XMT3P pmos 2 2.5 150.0 $yP3 P3 SP X VSS
-foreach {name x d g s} {
-    XMA1P 155.0 ESB X VDD
-    XMA2P 159.0 ESB EF VDD
-    XMS4P 163.0 ES ESB VDD
-    XMO1P 167.0 NO X VDD
-    XMO2P 171.0 EFB ES NO
-    XMF4P 175.0 EF EFB VDD
-} {
-    mos $name pmos 0.5 0.5 $x $yP3 P3 $d $g $s
+foreach {header x} {XMHS 83.2 XMHO 97.0} {
+    mos $header pmos 0.5 10 $x $yP3 Q3 VDD PG -
+    rect metal1 [expr {$x + 5.19}] [expr {$yP3 - 0.1}] [expr {$x + 6.11}] [expr {$yP3 + 0.1}]
 }
+mos XMS4P pmos 0.3 1 90.0 $yP3 Q3 - ESB ES
+mos XMO1P pmos 0.3 1 103.8 $yP3 Q3 - X -
+mos XMO2P pmos 0.3 1 106.0 $yP3 Q3 - ES EFB
+rect metal1 104.49 [expr {$yP3 - 0.1}] 105.31 [expr {$yP3 + 0.1}]
 
-trunk X 131.5
-trunk EFB 132.5
+# MA1P and MA2P in parallel, sharing ESB; MA2P's far pin returns to HA on its own track
+mos XMHA pmos 0.5 10 113.0 $yP3 Q3 VDD PG HA
+mos XMA1P pmos 0.3 1 119.8 $yP3 Q3 - X -
+mos XMA2P pmos 0.3 1 122.0 $yP3 Q3 - EF HA
+rect metal1 118.19 [expr {$yP3 - 0.1}] 119.11 [expr {$yP3 + 0.1}]
+rect metal1 120.49 [expr {$yP3 - 0.1}] 121.31 [expr {$yP3 + 0.1}]
+link Q3 ESB 120.9 $yP3
+
+set yKeep [expr {$yP3 + 5.4}]
+mos XMHF pmos 0.5 10 110.0 $yKeep P4 VDD PG -
+mos XMF4P pmos 0.3 1 116.8 $yKeep P4 - EFB EF
+rect metal1 115.19 [expr {$yKeep - 0.1}] 116.11 [expr {$yKeep + 0.1}]
+
+trunk X 78.5
+trunk EFB 79.5
+
+rect nwell 2.3 [expr {$yP3 - 3.9}] 80.0 [expr {$yP3 + 4.5}]
+rect nwell 79.0 [expr {$yChain - 1.0}] 124.0 [expr {$yKeep + 1.0}]
+ntap 3.0 [expr {$yP3 + 3.15}] 123.0 [expr {$yP3 + 3.85}]
+foreach x {4.0 27.0 79.0 95.0 115.0} {
+    cut via1 $x [expr {$yP3 + 3.5}]
+    link P3 VDD $x [expr {$yP3 + 3.5}]
+}
 
 # STARTUP
-# The VREFC sense and the kick in row R4 where the loop leaves it free, the keep string
-# at the right end of the pMOS row of the precharge.
+# The VREFC sense, the ARM clamp and MKNG in row R4 where the loop leaves it free, the
+# kick string folded under the sense, the keep string and its switch in P4.
 
 foreach name {XMSINKa XMSINKb XMSINKc} c {0 1 2} left {ARM - -} right {- - VSS} {
     mos $name nmos 0.3 10 [col $c] $yR4 R4 $left VREFC $right
@@ -559,42 +587,47 @@ foreach name {XMSINKa XMSINKb XMSINKc} c {0 1 2} left {ARM - -} right {- - VSS} 
         rect metal1 [expr {[col $c] - 7.34}] [expr {$yR4 - 0.1}] [expr {[col $c] - 5.06}] [expr {$yR4 + 0.1}]
     }
 }
-mos XMKR nmos 0.3 10 [col 3] $yR4 R4 VDD ARM KN
-mos XMINJ nmos 0.3 5 [col 4] $yR4 R4 PG KN VSS
-mos XMKN nmos 0.3 1 [col 9] $yR4 R4 KN KN VSS
-mos XMLEAK pmos 2 0.5 76.5 $yP3 P3 ARM VDD VDD
-rect nwell 74.0 [expr {$yP3 - 3.9}] 80.0 [expr {$yP3 + 4.5}]
+mos XMCLa nmos 0.3 10 [col 3] $yR4 R4 ARM ARM CL1
+mos XMCLb nmos 0.3 10 [col 4] $yR4 R4 CL1 CL1 VSS
+mos XMKNG nmos 0.3 10 [col 9] $yR4 R4 VDD ARM NG
 
-foreach name {XMKEEPd XMKEEPc XMKEEPb XMKEEPa} x {184.0 195.6 207.2 218.8} left {ARM - - -} right {- - - VDD} {
-    mos $name pmos 0.3 10 $x $yP3 P3 $left PG $right
-    if {$x > 184.0} {
-        rect metal1 [expr {$x - 6.55}] [expr {$yP3 - 0.1}] [expr {$x - 5.05}] [expr {$yP3 + 0.1}]
+# kick string
+# Twelve in series on four lines of three, from PG at the right of the lowest line to VSS
+# at the right of the top one. The lines keep their links clear of the row ties at x = 26.7.
+set k 0
+foreach y {97.0 99.4 101.8 106.0} order {{2 1 0} {0 1 2} {2 1 0} {0 1 2}} {
+    foreach c $order {
+        set right [lindex {PG - - - - - - - - - - VSS} $k]
+        mos XMINJ[lindex {a b c d e f g h i j k l} $k] nmos 0.3 10 [col $c] $y R5 - ARM $right
+        if {$c > 0} {
+            rect metal1 [expr {[col $c] - 7.34}] [expr {$y - 0.1}] [expr {[col $c] - 5.06}] [expr {$y + 0.1}]
+        }
+        incr k
     }
 }
 
-rect nwell 130.8 [expr {$yP3 - 3.9}] 226.0 [expr {$yP3 + 4.5}]
-ntap 131.5 [expr {$yP3 + 3.15}] 225.2 [expr {$yP3 + 3.85}]
-foreach x {133.0 177.0 201.4} {
-    cut via1 $x [expr {$yP3 + 3.5}]
-    link P3 VDD $x [expr {$yP3 + 3.5}]
+# line ends joined in metal1
+foreach {x0 x1 strap y0 y1} {
+    2.26 2.94 2.26 97.0 99.4
+    37.86 38.54 38.24 99.4 101.8
+    2.26 2.94 2.26 101.8 106.0
+} {
+    rect metal1 $x0 [expr {$y0 - 0.1}] $x1 [expr {$y0 + 0.1}]
+    rect metal1 $x0 [expr {$y1 - 0.1}] $x1 [expr {$y1 + 0.1}]
+    rect metal1 $strap [expr {$y0 - 0.1}] [expr {$strap + 0.3}] [expr {$y1 + 0.1}]
 }
 
-# supply-step capacitors on PG beside the stack, top plates to VDD
-set cap [device cap_cmim w 25.8 l 25.8]
-place XCPGa $cap 145.0 109.0
-place XCPGb $cap 173.0 109.0
-rect metal5 130.2 94.9 132.5 96.1
-rect metal5 158.0 100.0 160.0 118.0
-anchor PG 130.5 95.5 metal5
-topvia 145.0 120.0
-topvia 173.0 120.0
-rect metal7 126.4 119.0 174.0 121.0
-topvia 127.4 120.0
-rect metal6 126.45 117.3 128.35 120.95
-pad via5 127.4 118.3 0.31
-rect metal5 126.9 116.8 127.9 118.9
-anchor VDD 127.4 117.15 metal5
-trunk PG 130.5
+# keep string and its switch, whose HOLD is the precharge's EFB
+# MKEEPb takes VDD through the pin of MHF beside it.
+mos XMKSW pmos 0.3 1 80.5 $yKeep P4 ARM EFB -
+mos XMKEEPa pmos 0.3 10 87.4 $yKeep P4 - PG -
+mos XMKEEPb pmos 0.3 10 99.0 $yKeep P4 - PG -
+foreach {x0 x1} {81.19 82.21 92.59 93.81 104.19 104.81} {
+    rect metal1 $x0 [expr {$yKeep - 0.1}] $x1 [expr {$yKeep + 0.1}]
+}
+
+mos XMLEAK pmos 2 0.5 76.5 $yP3 P3 ARM VDD VDD
+rect nwell 74.0 [expr {$yP3 - 3.9}] 80.0 [expr {$yP3 + 4.5}]
 
 # kick capacitor over the startup devices, top plate to VDD
 place XCC [device cap_cmim w 10 l 10] 7.8 100.6

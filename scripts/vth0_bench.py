@@ -175,7 +175,7 @@ cref vref 0 {VREF_LOAD}
 * start the operating point near the conducting, released state
 .nodeset v(xcore.arm)=0 v(vref)=0.85 v(vrefc)=0.85 v(pg)={{vdd-0.75}} v(ng)=0.6
 + v(xcore.xstack{b}a)=0.62 v(xcore.xstack{b}b)=0.75 v(xcore.xstack{b}s1)=0.12 v(xcore.xstack{b}s2)=0.22
-+ v(xcore.xloop{b}sr)=0.065 v(xcore.xpre{b}tmr)={{vdd}} v(xcore.xpre{b}ef)=0 v(xcore.xpre{b}efb)={{vdd}}
++ v(xcore.xloop{b}sr)=0.065 v(xcore.xpre{b}tmr)={{vdd}} v(xcore.xpre{b}ef)=0 v(xcore.hold)={{vdd}}
 .save v(vref) v(xcore.arm) v(xcore.xpre{b}ef)
 .control
 op

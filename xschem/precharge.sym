@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -80 -80 80 80 {}
+B 4 -80 -80 80 100 {}
 B 5 -102.5 -62.5 -97.5 -57.5 {name=VDD dir=inout}
 L 4 -100 -60 -80 -60 {}
 T {VDD} -75 -66 0 0 0.2 0.2 {}
@@ -29,5 +29,8 @@ T {VREFC} -75 34 0 0 0.2 0.2 {}
 B 5 -102.5 57.5 -97.5 62.5 {name=VREF dir=inout}
 L 4 -100 60 -80 60 {}
 T {VREF} -75 54 0 0 0.2 0.2 {}
-T {@symname} -60 85 0 0 0.25 0.25 {}
+B 5 -102.5 77.5 -97.5 82.5 {name=EFB dir=out}
+L 4 -100 80 -80 80 {}
+T {EFB} -75 74 0 0 0.2 0.2 {}
+T {@symname} -60 105 0 0 0.25 0.25 {}
 T {@name} -60 -100 0 0 0.2 0.2 {}

@@ -16,6 +16,8 @@ C {devices/lab_pin.sym} 100 -20 0 0 {name=l2 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 100 0 0 0 {name=l3 sig_type=std_logic lab=PG}
 C {devices/lab_pin.sym} 100 20 0 0 {name=l4 sig_type=std_logic lab=VREFC}
 C {devices/lab_pin.sym} 100 40 0 0 {name=l5 sig_type=std_logic lab=ARM}
+C {devices/lab_pin.sym} 100 60 0 0 {name=l26 sig_type=std_logic lab=NG}
+C {devices/lab_pin.sym} 100 80 0 0 {name=l27 sig_type=std_logic lab=HOLD}
 C {loop.sym} 600 0 0 0 {name=xloop}
 C {devices/lab_pin.sym} 500 -40 0 0 {name=l6 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 500 -20 0 0 {name=l7 sig_type=std_logic lab=VSS}
@@ -36,6 +38,7 @@ C {devices/lab_pin.sym} 1300 0 0 0 {name=l19 sig_type=std_logic lab=NG}
 C {devices/lab_pin.sym} 1300 20 0 0 {name=l20 sig_type=std_logic lab=ARM}
 C {devices/lab_pin.sym} 1300 40 0 0 {name=l21 sig_type=std_logic lab=VREFC}
 C {devices/lab_pin.sym} 1300 60 0 0 {name=l22 sig_type=std_logic lab=VREF}
+C {devices/lab_pin.sym} 1300 80 0 0 {name=l28 sig_type=std_logic lab=HOLD}
 C {filter.sym} 1800 0 0 0 {name=xfilt}
 C {devices/lab_pin.sym} 1700 -20 0 0 {name=l23 sig_type=std_logic lab=VREFC}
 C {devices/lab_pin.sym} 1700 0 0 0 {name=l24 sig_type=std_logic lab=VREF}

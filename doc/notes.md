@@ -422,6 +422,43 @@ edited as described.
   at tt while VREFC reached only 0.93 V, too little to move VREF through the filter in that time
   (scratch run, second variant). The coupling path has not been traced.
 
+## The repaired start-up and precharge
+
+- **What stalls the transients.** Reading ngspice's OSDI load shows that the kit's MOS models take
+  their bias from the last Newton iterate, and PSP has no Newton limiting. After one failed step the
+  retries start from that iterate, so a step whose iterate reached NaN never recovers. A lone hv pMOS
+  gives NaN at a drain of 3e5 V (scratch op sweep). The stalls also came at the loop's start during
+  the kick (a0, slow, 0 C, 25.9 us), at the threshold chain's edge (a0, fast, 70 C, 125 us) and on
+  the brown-out return, so removing the Schmitt trigger's fold alone did not cure them. A charge
+  tolerance of 1e-17 C, trtol=1 and a 1 us step limit passed all twelve conditions of the drawn
+  design on the schematic (scratch runs k3b). The bench now runs again with a 0.7 us and then a
+  0.45 us limit when a transient stops, and prints each stop; in scratch run r0 a run that stopped
+  at 125 us with 1 us ended with 0.7 us.
+- **Kick (F10).** MINJ is twelve 0.3/10 devices in series with their gates on ARM, which two
+  diode-connected 0.3/10 devices clamp near two thresholds, so the kick is tens of nA at every
+  corner. MKNG lifts NG from ARM so that the stack's tails conduct at once. CPGa and CPGb are gone.
+  The sense is three 0.3/10 sink devices against two 0.3/10 keep devices, and MKSW cuts the keep
+  once the follower has stopped, so ARM is then held low by the sink alone.
+- **Timer and enables (F11).** The Schmitt trigger is replaced by three inverters with no feedback,
+  and each of them and each gate of the interlock is fed through its own 0.5/10 header from PG, so
+  no stage draws more than about IP/2. The T-switch is 1 um wide. With MEFK (the follower held off
+  while ARM is high) VREFC had to charge the filter alone and start-up took 568 to 1160 us (scratch
+  runs a1), so it was not kept. A weaker kick (16 to 28 MINJ devices) raised the current in the
+  window to 1.06 to 1.26 uA, because the loop then overshoots later (scratch runs n16 to n28).
+- **Schematic figures of the drawn design** (scratch runs k3b, the whole-circuit bench on the
+  schematic, all twelve conditions): settling 0 to 176 us, brown-out recovery 106 to 509 us, VREF
+  peak 1.32 to 7.42% over its final value, and at most 0.71 uA over any 10 us (slow, 0 C, 10 us
+  ramp). The ten mismatch samples at slow, 0 C, 10 us ramp (seeds 1 to 10) settle in 150 to 201 us
+  with at most 0.81 uA.
+- **Extraction.** The layout of the new start-up and precharge is clean in DRC and LVS (135
+  devices), and `signoff run signoff/wavzero_core.toml` ended SIGNOFF PASS with tc 47.1 ppm/C. The
+  core is 127.9 by 141.4 um, from 226 by 141.4 um. The startup bench on the extraction was started
+  at the three corners and had not finished when this was written, so the startup rows stay in
+  signoff/pending with the earlier figures.
+- **Top bench on the schematic.** At tt the top transient stops with "timestep too small" on the
+  schematic with the new core (2.61 ms) and with the earlier core too (3.25 ms), each after a
+  singular-matrix warning at a PSP source node (scratch runs of the top deck). This belongs to F14.
+
 ## Runs outside CI
 
 - **tc at tt, 30 samples** (seed 3, `signoff sim tc`, merge commit 9c4743b with the bench changes
