@@ -44,7 +44,7 @@ C {devices/lab_pin.sym} 1520 -30 0 1 {name=l19 sig_type=std_logic lab=ARM}
 C {devices/lab_pin.sym} 1480 0 0 0 {name=l20 sig_type=std_logic lab=VREFC}
 C {devices/lab_pin.sym} 1520 30 0 1 {name=l21 sig_type=std_logic lab=SK1}
 C {devices/lab_pin.sym} 1520 0 0 1 {name=l22 sig_type=std_logic lab=VSS}
-T {0.3/30 trips at about 0.9 of the final VREFC} 1440 45 0 0 0.2 0.2 {}
+T {0.3/30 trips near the final VREFC} 1440 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 160 0 0 {name=MSINKb l=10u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 130 0 1 {name=l23 sig_type=std_logic lab=SK1}
 C {devices/lab_pin.sym} 180 160 0 0 {name=l24 sig_type=std_logic lab=VREFC}
