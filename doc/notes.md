@@ -452,9 +452,12 @@ edited as described.
   with at most 0.81 uA.
 - **Extraction.** The layout of the new start-up and precharge is clean in DRC and LVS (135
   devices), and `signoff run signoff/wavzero_core.toml` ended SIGNOFF PASS with tc 47.1 ppm/C. The
-  core is 127.9 by 141.4 um, from 226 by 141.4 um. The startup bench on the extraction was started
-  at the three corners and had not finished when this was written, so the startup rows stay in
-  signoff/pending with the earlier figures.
+  core is 127.9 by 141.4 um, from 226 by 141.4 um. On the extraction (`signoff sim` of startup at the
+  three corners, this tree), nine of the twelve conditions had ended when this was written, every
+  one without a stop: settling 68 to 233 us (slow, 70 C, 10 us ramp the longest), brown-out
+  recovery 146 to 508 us, VREF peak 1.53 to 8.27% (fast, the brown-out return) and at most
+  0.85 uA over 10 us (slow, 70 C). Slow, 0 C (both ramps), tt, 0 C, 10 us ramp and the mismatch
+  samples were still running, so the startup rows stay in signoff/pending until a whole run.
 - **Top bench on the schematic.** At tt the top transient stops with "timestep too small" on the
   schematic with the new core (2.61 ms) and with the earlier core too (3.25 ms), each after a
   singular-matrix warning at a PSP source node (scratch runs of the top deck). This belongs to F14.
