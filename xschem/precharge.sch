@@ -51,7 +51,7 @@ C {devices/lab_pin.sym} 740 290 0 1 {name=l23 sig_type=std_logic lab=X1}
 C {devices/lab_pin.sym} 700 320 0 0 {name=l24 sig_type=std_logic lab=TMR}
 C {devices/lab_pin.sym} 740 350 0 1 {name=l25 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 740 320 0 1 {name=l26 sig_type=std_logic lab=VSS}
-T {trips near VTN + 0.1 V: no hysteresis, no fold} 660 365 0 0 0.2 0.2 {}
+T {trips with TMR near 0.7 V at slow, 0 C: no feedback, no fold} 660 365 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 980 320 0 0 {name=MH2 l=10u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1000 290 0 1 {name=l27 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 960 320 0 0 {name=l28 sig_type=std_logic lab=PG}

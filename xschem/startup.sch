@@ -33,7 +33,7 @@ C {devices/lab_pin.sym} 1000 -30 0 1 {name=l11 sig_type=std_logic lab=K1}
 C {devices/lab_pin.sym} 960 0 0 0 {name=l12 sig_type=std_logic lab=PG}
 C {devices/lab_pin.sym} 1000 30 0 1 {name=l13 sig_type=std_logic lab=KS}
 C {devices/lab_pin.sym} 1000 0 0 1 {name=l14 sig_type=std_logic lab=VDD}
-T {about IP/7 holds ARM up until VREFC rises} 920 45 0 0 0.2 0.2 {}
+T {0.3/20 against the loop's 2/20 holds ARM up} 920 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1240 0 0 0 {name=MKEEPb l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1260 -30 0 1 {name=l15 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1220 0 0 0 {name=l16 sig_type=std_logic lab=PG}
@@ -79,7 +79,7 @@ C {devices/lab_pin.sym} 1000 450 0 1 {name=l43 sig_type=std_logic lab=PG}
 C {devices/lab_pin.sym} 960 480 0 0 {name=l44 sig_type=std_logic lab=ARM}
 C {devices/lab_pin.sym} 1000 510 0 1 {name=l45 sig_type=std_logic lab=KJ1}
 C {devices/lab_pin.sym} 1000 480 0 1 {name=l46 sig_type=std_logic lab=VSS}
-T {0.3/120 in strong inversion: tens of nA} 920 525 0 0 0.2 0.2 {}
+T {0.3/120, bounded by the clamp on ARM} 920 525 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1240 480 0 0 {name=MINJb l=10u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1260 450 0 1 {name=l47 sig_type=std_logic lab=KJ1}
 C {devices/lab_pin.sym} 1220 480 0 0 {name=l48 sig_type=std_logic lab=ARM}
