@@ -42,7 +42,27 @@ cpgc pg_c vddc 1p
 set num_threads=1
 save v(vdda) i(vdda) i(vddb) v(xa.en_buf_h) v(xa.sel_v_h) v(xa.en_imir_h) v(xa.sel_i_h) v(xb.en_buf_h) v(xb.sel_v_h) v(xb.en_imir_h) v(xb.sel_i_h)
 save i(vddc)
-tran 1u 1.5m
+* The kit's MOS models have no Newton limiting, so a step that diverges at the start-up's kick
+* or release ends the run with "timestep too small" (fast, 3.6 V, 70 C at 152 us). The settings
+* of the startup bench keep the steps short there, and a run that still stops is made again
+* with a shorter limit, each stop printed.
+option chgtol=1e-17 trtol=1
+tran 1u 1.5m 0 1u
+let tlast = time[length(time) - 1]
+if tlast < 1.49m
+  echo "iq: the transient stopped at $&tlast s with a 1 us step limit"
+  tran 1u 1.5m 0 0.7u
+  let tlast = time[length(time) - 1]
+end
+if tlast < 1.49m
+  echo "iq: the transient stopped at $&tlast s with a 0.7 us step limit"
+  tran 1u 1.5m 0 0.45u
+  let tlast = time[length(time) - 1]
+end
+if tlast < 1.49m
+  echo "iq: the transient stopped at $&tlast s with a 0.45 us step limit"
+  quit 1
+end
 meas tran ia avg i(vdda) from=1.4m to=1.5m
 meas tran ib avg i(vddb) from=1.4m to=1.5m
 meas tran ic avg i(vddc) from=1.4m to=1.5m

@@ -582,9 +582,9 @@ foreach x {4.0 27.0 79.0 95.0 115.0} {
 # kick string folded under the sense, the keep string and its switch in P4.
 
 foreach name {XMSINKa XMSINKb XMSINKc} c {0 1 2} left {ARM - -} right {- - VSS} {
-    mos $name nmos 0.3 10 [col $c] $yR4 R4 $left VREFC $right
+    mos $name nmos 0.3 5 [col $c] $yR4 R4 $left VREFC $right
     if {$c > 0} {
-        rect metal1 [expr {[col $c] - 7.34}] [expr {$yR4 - 0.1}] [expr {[col $c] - 5.06}] [expr {$yR4 + 0.1}]
+        rect metal1 [expr {[col $c] - 9.84}] [expr {$yR4 - 0.1}] [expr {[col $c] - 2.56}] [expr {$yR4 + 0.1}]
     }
 }
 mos XMCLa nmos 0.3 10 [col 3] $yR4 R4 ARM ARM CL1

@@ -39,18 +39,18 @@ C {devices/lab_pin.sym} 1260 -30 0 1 {name=l15 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1220 0 0 0 {name=l16 sig_type=std_logic lab=PG}
 C {devices/lab_pin.sym} 1260 30 0 1 {name=l17 sig_type=std_logic lab=K1}
 C {devices/lab_pin.sym} 1260 0 0 1 {name=l18 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 0 0 0 {name=MSINKa l=10u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 0 0 0 {name=MSINKa l=5u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1520 -30 0 1 {name=l19 sig_type=std_logic lab=ARM}
 C {devices/lab_pin.sym} 1480 0 0 0 {name=l20 sig_type=std_logic lab=VREFC}
 C {devices/lab_pin.sym} 1520 30 0 1 {name=l21 sig_type=std_logic lab=SK1}
 C {devices/lab_pin.sym} 1520 0 0 1 {name=l22 sig_type=std_logic lab=VSS}
-T {0.3/30 trips near the final VREFC} 1440 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 160 0 0 {name=MSINKb l=10u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {0.3/15 ends the kick as VREFC nears its final value} 1440 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 160 0 0 {name=MSINKb l=5u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 130 0 1 {name=l23 sig_type=std_logic lab=SK1}
 C {devices/lab_pin.sym} 180 160 0 0 {name=l24 sig_type=std_logic lab=VREFC}
 C {devices/lab_pin.sym} 220 190 0 1 {name=l25 sig_type=std_logic lab=SK2}
 C {devices/lab_pin.sym} 220 160 0 1 {name=l26 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 460 160 0 0 {name=MSINKc l=10u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 460 160 0 0 {name=MSINKc l=5u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 480 130 0 1 {name=l27 sig_type=std_logic lab=SK2}
 C {devices/lab_pin.sym} 440 160 0 0 {name=l28 sig_type=std_logic lab=VREFC}
 C {devices/lab_pin.sym} 480 190 0 1 {name=l29 sig_type=std_logic lab=VSS}
