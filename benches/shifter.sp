@@ -26,7 +26,25 @@ ctest test 0 100p
 .control
 set num_threads=1
 save v(xwz.en_buf_h) v(xwz.sel_v_h) v(xwz.en_imir_h) v(xwz.sel_i_h) v(vdd)
-tran 1u $&t_end_s
+* The core's start inside this run stalls like the startup bench's without its step settings
+* (fast at 157 us, "timestep too small"), so it uses them, with the same retries.
+option chgtol=1e-17 trtol=1
+tran 1u $&t_end_s 0 1u
+let tlast = time[length(time) - 1]
+if tlast < t_end_s - 1u
+  echo "shifter: the transient stopped at $&tlast s with a 1 us step limit"
+  tran 1u $&t_end_s 0 0.7u
+  let tlast = time[length(time) - 1]
+end
+if tlast < t_end_s - 1u
+  echo "shifter: the transient stopped at $&tlast s with a 0.7 us step limit"
+  tran 1u $&t_end_s 0 0.45u
+  let tlast = time[length(time) - 1]
+end
+if tlast < t_end_s - 1u
+  echo "shifter: the transient stopped at $&tlast s with a 0.45 us step limit"
+  quit 1
+end
 let t_fall = t_fall_s
 let vdd_end = v(vdd)[length(v(vdd)) - 1]
 let threshold = 0.1 * vdd_end
