@@ -56,8 +56,10 @@ cinj drv_inj VREF 1
 * near its enabled state. From the off buffer's guess, Newton, gmin and source stepping all fail
 * on the extracted core, and the fallback transient leaves VREF where the 1 F source holds it.
 * The stack is left free, as in the testbus bench, and the precharge's interlock is set
-* to its released state.
-.nodeset v(xwz.xbuf.tail)=1.78 v(xwz.xbuf.tu)=1.78 v(xwz.xbuf.v1)=0.67 v(xwz.xbuf.d2)=0.55
+* to its released state. The buffer's tail is left free too. Held at 1.78 V, 0.16 V under
+* its solution at fast and 3.6 V, it made Newton fail there, and the fallbacks had given no
+* figure after 27 minutes.
+.nodeset v(xwz.xbuf.v1)=0.67 v(xwz.xbuf.d2)=0.55
 + v(xwz.xbuf.pb)={vdd-0.82} v(xwz.xbuf.nb)=0.56 v(xwz.buf)=0.85 v(TEST)=0.85 v(PAD)=0.85
 .nodeset v(xwz.xcore.arm)=0 v(VREF)=0.85 v(xwz.VREFC)=0.85 v(xwz.PG)={vdd-0.75} v(xwz.ng)=0.6
 + v(xwz.xcore.xloop_sr)=0.065 v(xwz.xcore.xpre_tmr)={vdd} v(xwz.xcore.xpre_ef)=0 v(xwz.xcore.hold)={vdd}
