@@ -275,9 +275,12 @@ is not made yet says so, and its rows stand in ``signoff/pending``. Figures quot
      - The extraction makes each rhigh body a net that only capacitors reach, tied to ground by
        1e15 ohm, under ngspice's default pivot tolerance, so operating points start near-singular.
      - serious
-     - Not made yet: ``pivtol=1e-18`` in every bench, once a whole run shows that no passing figure
-       moved.
-     - Row buffer_stability with every run measured, listed in ``signoff/pending``.
+     - ``pivtol=1e-18`` in the [spice] options of both configurations, after a comparison of 167
+       figures of every bench but top and testbus at the three corners moved none by more than
+       2.2e-4 of its value (design notes). The option alone did not cure the stability bench: its
+       tail nodeset of 1.78 V, against 1.94 V at fast, 3.6 V, made Newton fail, and it was removed.
+     - Row buffer_stability, met at every corner and supply (65.5 to 70.2 deg, ``signoff sim`` of
+       stability), and the planted fault tbuf_miller_cap, which fails it at all six conditions.
    * - F13
      - Testbus runs at 3.6 V give no figure with or without F12's option; the fallback transient
        stalls or ends in another core state.

@@ -451,16 +451,115 @@ edited as described.
   ramp). The ten mismatch samples at slow, 0 C, 10 us ramp (seeds 1 to 10) settle in 150 to 201 us
   with at most 0.81 uA.
 - **Extraction.** The layout of the new start-up and precharge is clean in DRC and LVS (135
-  devices), and `signoff run signoff/wavzero_core.toml` ended SIGNOFF PASS with tc 47.1 ppm/C. The
-  core is 127.9 by 141.4 um, from 226 by 141.4 um. On the extraction (`signoff sim` of startup at the
-  three corners, this tree), nine of the twelve conditions had ended when this was written, every
-  one without a stop: settling 68 to 233 us (slow, 70 C, 10 us ramp the longest), brown-out
-  recovery 146 to 508 us, VREF peak 1.53 to 8.27% (fast, the brown-out return) and at most
-  0.85 uA over 10 us (slow, 70 C). Slow, 0 C (both ramps), tt, 0 C, 10 us ramp and the mismatch
-  samples were still running, so the startup rows stay in signoff/pending until a whole run.
+  devices), and `signoff run signoff/wavzero_core.toml` ends SIGNOFF PASS. The core is 127.9 by
+  141.4 um, from 226 by 141.4 um.
+- **The loop overshot after the kick.** On the first extraction (`signoff sim` of startup at slow,
+  commit de34bc5) slow, 0 C, 10 us ramp drew 1.10 uA over 10 us, over the 1 uA limit. In that run
+  rerun by hand with the waveform written, the loop was still dead at 100 us (PG drifting down from
+  1.58 V), and the sense pulled ARM down only once VREFC had passed about 0.9 V, above its final
+  0.882 V, because the keep's current grows as PG falls. By then the loop was overdriven. PG reached
+  0.914 V against 1.015 V at the end, VREFC 1.245 V at 148 us, and the supply 1.17 uA at 144 us.
+  Scratch variants on that extraction (sink or keep length changed in the netlist, slow, 0 C,
+  10 us ramp) gave the following.
+
+  | variant | largest 10 us current | settling |
+  |---|---|---|
+  | drawn, sink 3 x 0.3/10, keep 2 x 0.3/10 | 1.10 uA | 221 us |
+  | sink 3 x 0.3/5 | 0.78 uA | 299 us |
+  | sink 3 x 0.3/4 | 0.70 uA | 380 us |
+  | sink 3 x 0.3/3 | 0.66 uA | 896 us |
+  | keep as 2 x 0.3/20 | 0.73 uA | 317 us |
+
+  With the 0.3/3 sink the kick ended at VREFC 0.83 V, and the loop fell back to the low state
+  (VREFC 0.61 V, 0.01 uA) for several hundred microseconds. A longer keep is outside the kit's
+  10 um model range as one device, and its row has no room for more devices, so the sink is now
+  three 0.3/5 devices. The twelve conditions with that netlist edit all met their rows (0.78 uA
+  the largest), and the layout was redrawn with it (DRC and LVS clean, wavzero_core SIGNOFF PASS).
+- **Operating points of mismatch samples.** On the redrawn core, samples 2, 6 and 10 at slow, 0 C
+  gave no figure (`signoff sim` of startup at slow). Newton, gmin and source stepping failed in the
+  bench's operating point and the fallback transient found the zero state (VREF 0.4 to 5 mV).
+  Scratch operating points of sample 2 showed the cause. With the fixed nodesets of the stack's
+  nodes (A, B, S1, S2 and the loop's SR) replaced by their values at the nominal operating point,
+  Newton converged in one pass, while exact values for VREF, PG and NG alone did not help, nor did
+  `pivtol=1e-18` or `itl1=5000`. The bench now runs the transient first and starts the operating
+  point from the stack's nodes as the transient leaves them (`alterparam` and `reset`). Sample 2
+  then gives 293 us, and the nominal run's figures are unchanged to the printed digits (300.592 us,
+  0.777 uA, scratch reruns of the run folders with the new deck).
+- **Waveforms.** The tables below are read from the run folders of `signoff sim` of startup on the
+  redrawn core (slow, 0 C and fast, 70 C, both with the 10 us ramp), rerun by hand with the
+  waveform written. The loop's start is where VREFC first passes half its final value, and the
+  release is where HOLD crosses VDD/2.
+
+  Slow, 0 C, 1.8 V:
+
+  | event | time (us) | ARM (V) | PG (V) | VREFC (V) | VREF (V) | VDD current (uA) |
+  |---|---|---|---|---|---|---|
+  | loop start | 125.6 | 1.103 | 0.993 | 0.441 | 0.067 | 0.136 |
+  | kick, ARM highest | 135.7 | 1.217 | 0.947 | 0.703 | 0.098 | 0.470 |
+  | largest 10 us current (centre) | 143.0 | 0.422 | 0.951 | 0.939 | 0.222 | 0.836 |
+  | release | 431.1 | 0.004 | 1.013 | 0.906 | 0.883 | 0.150 |
+  | end of the start-up window | 4190 | 0.000 | 1.017 | 0.882 | 0.882 | 0.106 |
+
+  Fast, 70 C, 3.6 V:
+
+  | event | time (us) | ARM (V) | PG (V) | VREFC (V) | VREF (V) | VDD current (uA) |
+  |---|---|---|---|---|---|---|
+  | kick, ARM highest | 10.0 | 1.385 | 3.021 | 0.162 | 0.086 | 0.854 |
+  | loop start | 14.5 | 1.272 | 2.897 | 0.399 | 0.097 | 1.137 |
+  | largest 10 us current (centre) | 169.0 | 0.005 | 2.962 | 0.811 | 0.805 | 0.382 |
+  | release | 182.1 | 0.005 | 2.965 | 0.810 | 0.803 | 0.232 |
+  | end of the start-up window | 4190 | 0.000 | 2.970 | 0.797 | 0.797 | 0.167 |
+
+  At fast the kick and the loop's start fall inside the 10 us ramp, ahead of the current window.
+  The largest 10 us averages are 0.777 uA at slow and 0.409 uA at fast.
+- **iq bench.** At fast the iq transient stopped at 152 us with "timestep too small" at en_buf_a,
+  so sleep_shifters_off and shifter_powerup gave no figure (`signoff sim` of iq at fast, commit
+  de34bc5), which failed the last CI. It now steps like the startup bench, and on the redrawn core
+  the rows are met at fast (2.5e-6 V and 6.9 mV) with no stop.
+  The shifter bench stopped the same way at fast (157 us, at en_buf) and now has the same
+  settings; shifter_off then reads 1.674 us at fast and 1.712 us at tt (`signoff sim` of shifter).
 - **Top bench on the schematic.** At tt the top transient stops with "timestep too small" on the
   schematic with the new core (2.61 ms) and with the earlier core too (3.25 ms), each after a
   singular-matrix warning at a PSP source node (scratch runs of the top deck). This belongs to F14.
+
+## Stability bench and pivot tolerance on the extraction (F12)
+
+- **The buffer's operating point.** With the bench of commit de34bc5 the buffer's operating point
+  failed at tt and fast with 3.6 V. Newton failed, gmin stepping reached NaN, and the fallback
+  transients gave no figure after 15 min (tt) and 27 min (fast) (`signoff sim` of stability). Slow
+  converged, at 3.6 V through gmin stepping. The cause was the nodeset of 1.78 V on the buffer's
+  tail and its upper node, which settle at 1.94 V at fast, 3.6 V. Each core copy of the bench
+  converged alone but not together, and with the tail's guess corrected or left out Newton
+  converged at once (scratch runs of that deck). The tail is now left free, and every operating
+  point converges in Newton, with or without the pivot tolerance.
+- **Margins.** buffer_stability reads 68.27 and 67.99 deg at tt, 70.21 and 69.94 deg at slow and
+  65.85 and 65.53 deg at fast (2.5 and 3.6 V), and the precharge follower 89.91, 98.46 and
+  89.85 deg. The nine runs take 56 s on two workers (`signoff sim` of stability at the three
+  corners, commit 62b4d14 of the stability branch).
+- **Planted fault.** tbuf_miller_cap fails the row at all six conditions, -7.7 to -11.3 deg, in
+  54 s on one worker (the fault run of `signoff run --only faults`, which was stopped after the
+  faulted run because that command first runs the whole spec on a clean copy).
+- **Pivot tolerance.** Both configurations set `pivtol=1e-18`, under the 1e-15 S that ties each of
+  the extraction's 80 floating rhigh bodies to ground. Alone it did not cure the stability bench
+  at fast, 3.6 V, where gmin stepping still reached NaN. We compared values.csv of tc, line, noise,
+  iq, shifter, stability, startup (70 C, 10 us ramp), vth0 and core_tc at the three corners,
+  before and after the option (commit de34bc5, `signoff sim` of each). Of 167 figures none moved by
+  more than 2.2e-4 of its value, the largest being a 6.5e-10 V leakage reading, and every row's
+  figure moved by less than 5e-5 of its value (vref_overshoot_pct at tt 5.72159 to 5.72186%). The
+  iq bench at slow took 80 s with the option and 458 s without, run side by side.
+
+  | figure | corner | before | after |
+  |---|---|---|---|
+  | tc (ppm/C) | tt, slow, fast | 40.2057, 34.2797, 47.0859 | 40.2056, 34.2797, 47.0859 |
+  | line (ppm/V) | tt, slow, fast | 1864.81, 1647.43, 2137.07 | 1864.81, 1647.44, 2137.07 |
+  | noise (uV) | tt, slow, fast | 49.232, 38.3107, 66.0721 | unchanged |
+  | iq (nA) | tt, slow, fast | 130.636, 124.338, 138.231 | unchanged |
+  | shifter_off (us) | tt, slow, fast | 1.714, 1.605, 1.677 | unchanged |
+  | startup (us) | tt, slow, fast | 89.0304, 233.472, 150.817 | 89.0304, 233.477, 150.817 |
+  | brownout (us) | tt, slow, fast | 436.872, 146.236, 399.508 | 436.873, 146.236, 399.508 |
+  | startup_current_ua (uA) | tt, slow, fast | 0.368211, 0.854002, 0.412647 | 0.368214, 0.854003, 0.412646 |
+  | vth0_tracking (mV) | tt, slow, fast | -4.394, -10.443, -0.103 | unchanged |
+  | buffer_stability (deg) | slow, 2.5 V | 70.2073 | 70.2083 (with the bench's change; 70.2073 with the option alone) |
 
 ## Runs outside CI
 
