@@ -107,7 +107,11 @@ csel_i sel_i 0 5f
 
 * The extracted core's matrix factors about four times faster in KLU than in the default
 * Sparse 1.3, with the same figures to the last digit printed (slow, 1.8 V: 386 s against 98 s).
-.option klu
+* KLU refactors each Newton step on a pivot order kept from its last full factorization. With
+* ngspice's default pivrel of 1e-3 that order broke down at the first short step after the quiet
+* stretch before TM = 01, and every run stopped there with "timestep too small", so pivots must
+* be at least a tenth of their column.
+.option klu pivrel=0.1
 
 .control
 set num_threads=1
@@ -116,6 +120,7 @@ set num_threads=1
 option reltol=1e-4
 save vdd vref test viddq#branch vforce#branch vprobe#branch
 tran 1u $&t_end 0 0.2u
+rusage tranpoints accept rejected traniter trantime
 
 * A failed measure keeps the value it had, so each starts from a mark that is tested.
 let mark = -1e30
