@@ -19,4 +19,12 @@ xmux VDD VSS NG buf TEST sel_v_h sel_v_hb en_imir_h en_imir_hb sel_i_h sel_i_hb 
 cw_pg PG VSS 30f
 cw_ng NG VSS 20f
 cw_buf buf VSS 20f
+cw_en_buf en_buf_h VSS 5f
+cw_en_bufb en_buf_hb VSS 5f
+cw_sel_v sel_v_h VSS 5f
+cw_sel_vb sel_v_hb VSS 5f
+cw_en_imir en_imir_h VSS 5f
+cw_en_imirb en_imir_hb VSS 5f
+cw_sel_i sel_i_h VSS 5f
+cw_sel_ib sel_i_hb VSS 5f
 .ends wavzero

@@ -96,3 +96,19 @@ C {devices/capa.sym} 300 650 0 0 {name=CW2 m=1 value=1f}
 C {devices/lab_pin.sym} 300 620 0 0 {name=lcw1a sig_type=std_logic lab=on}
 C {devices/lab_pin.sym} 300 680 0 0 {name=lcw1b sig_type=std_logic lab=VSS}
 T {estimated wire load} 330 640 0 0 0.2 0.2 {}
+C {devices/capa.sym} 600 650 0 0 {name=CW3 m=1 value=1f}
+C {devices/lab_pin.sym} 600 620 0 0 {name=lcw2a sig_type=std_logic lab=po1}
+C {devices/lab_pin.sym} 600 680 0 0 {name=lcw2b sig_type=std_logic lab=VSS}
+T {estimated wire load} 630 640 0 0 0.2 0.2 {}
+C {devices/capa.sym} 900 650 0 0 {name=CW4 m=1 value=1f}
+C {devices/lab_pin.sym} 900 620 0 0 {name=lcw3a sig_type=std_logic lab=no1}
+C {devices/lab_pin.sym} 900 680 0 0 {name=lcw3b sig_type=std_logic lab=VSS}
+T {estimated wire load} 930 640 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1200 650 0 0 {name=CW5 m=1 value=1f}
+C {devices/lab_pin.sym} 1200 620 0 0 {name=lcw4a sig_type=std_logic lab=po2}
+C {devices/lab_pin.sym} 1200 680 0 0 {name=lcw4b sig_type=std_logic lab=VSS}
+T {estimated wire load} 1230 640 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1500 650 0 0 {name=CW6 m=1 value=1f}
+C {devices/lab_pin.sym} 1500 620 0 0 {name=lcw5a sig_type=std_logic lab=no2}
+C {devices/lab_pin.sym} 1500 680 0 0 {name=lcw5b sig_type=std_logic lab=VSS}
+T {estimated wire load} 1530 640 0 0 0.2 0.2 {}

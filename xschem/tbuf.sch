@@ -166,3 +166,39 @@ C {devices/lab_pin.sym} 1000 970 0 1 {name=lzML22t sig_type=std_logic lab=ML2S2}
 C {devices/lab_pin.sym} 960 1000 0 0 {name=lzML22g sig_type=std_logic lab=D2}
 C {devices/lab_pin.sym} 1000 1030 0 1 {name=lzML22b sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1000 1000 0 1 {name=lzML22k sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 200 1240 0 0 {name=CW4 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 200 1210 0 0 {name=lzcw4a sig_type=std_logic lab=TU}
+C {devices/lab_pin.sym} 200 1270 0 0 {name=lzcw4b sig_type=std_logic lab=VSS}
+T {estimated wire load} 230 1230 0 0 0.2 0.2 {}
+C {devices/capa.sym} 460 1240 0 0 {name=CW5 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 460 1210 0 0 {name=lzcw5a sig_type=std_logic lab=BU}
+C {devices/lab_pin.sym} 460 1270 0 0 {name=lzcw5b sig_type=std_logic lab=VSS}
+T {estimated wire load} 490 1230 0 0 0.2 0.2 {}
+C {devices/capa.sym} 720 1240 0 0 {name=CW6 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 720 1210 0 0 {name=lzcw6a sig_type=std_logic lab=NB}
+C {devices/lab_pin.sym} 720 1270 0 0 {name=lzcw6b sig_type=std_logic lab=VSS}
+T {estimated wire load} 750 1230 0 0 0.2 0.2 {}
+C {devices/capa.sym} 980 1240 0 0 {name=CW7 m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 980 1210 0 0 {name=lzcw7a sig_type=std_logic lab=PB}
+C {devices/lab_pin.sym} 980 1270 0 0 {name=lzcw7b sig_type=std_logic lab=VSS}
+T {estimated wire load} 1010 1230 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1240 1240 0 0 {name=CW8 m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1240 1210 0 0 {name=lzcw8a sig_type=std_logic lab=D2}
+C {devices/lab_pin.sym} 1240 1270 0 0 {name=lzcw8b sig_type=std_logic lab=VSS}
+T {estimated wire load} 1270 1230 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1500 1240 0 0 {name=CW9 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1500 1210 0 0 {name=lzcw9a sig_type=std_logic lab=ML1S1}
+C {devices/lab_pin.sym} 1500 1270 0 0 {name=lzcw9b sig_type=std_logic lab=VSS}
+T {estimated wire load} 1530 1230 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1760 1240 0 0 {name=CW10 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1760 1210 0 0 {name=lzcw10a sig_type=std_logic lab=ML1S2}
+C {devices/lab_pin.sym} 1760 1270 0 0 {name=lzcw10b sig_type=std_logic lab=VSS}
+T {estimated wire load} 1790 1230 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2020 1240 0 0 {name=CW11 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 2020 1210 0 0 {name=lzcw11a sig_type=std_logic lab=ML2S1}
+C {devices/lab_pin.sym} 2020 1270 0 0 {name=lzcw11b sig_type=std_logic lab=VSS}
+T {estimated wire load} 2050 1230 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2280 1240 0 0 {name=CW12 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 2280 1210 0 0 {name=lzcw12a sig_type=std_logic lab=ML2S2}
+C {devices/lab_pin.sym} 2280 1270 0 0 {name=lzcw12b sig_type=std_logic lab=VSS}
+T {estimated wire load} 2310 1230 0 0 0.2 0.2 {}
