@@ -291,8 +291,10 @@ is not made yet says so, and its rows stand in ``signoff/pending``. Figures quot
      - The top transient at slow, 3.6 V spends most of its steps at the two instants where EN_BUF
        and SEL_V rise, and times out.
      - serious
-     - Not made yet.
-     - Row test_read_error at every corner and supply, listed in ``signoff/pending``.
+     - The cause was KLU's stale pivot order at the first short step after long ones, with the
+       default pivrel of 1e-3. The top bench sets pivrel=0.1, and the test path's inner nets carry
+       estimated wire loads. Every top run ends in 70 to 98 s on one core (design notes).
+     - Row test_read_error and the other rows of the top bench, met at every corner and supply.
    * - F15
      - The design notes gave ARM, VREFC and the Schmitt trigger's threshold at fast, 70 C from
        something other than the waveform.

@@ -350,11 +350,8 @@ say "extraction", which means a run folder of `signoff sim` on the drawn core, r
   longer guesses the stack, as testbus already did. Then testbus at slow and 2.5 V loses only sample 6
   and stability is met at tt (68.7 deg) and at fast 2.5 V (66.6 deg), but its operating point still
   fails at slow (2.5 and 3.6 V) and at fast 3.6 V. These stay in signoff/pending.
-- **Top bench at slow and 3.6 V.** With the repaired core the run did not end within 8 minutes. By
-  hand its first 1.2 ms took 20 s and its first 2.7 ms 256 s, with 215 thousand Newton iterations and
-  2065 rejected points, against 47 s, 38 thousand and 489 for the same 2.7 ms on the core before the
-  repair. The time goes into the controller's clock bursts from 2.5 ms on, where the points are 4 ns
-  apart. The cause inside the new circuit was not found. Slow at 1.8 and 2.5 V, tt and fast end.
+- **Top bench at slow and 3.6 V.** With the core of the first start-up repair the run did not end
+  within 8 minutes. The cause, found later, is in the section on the top transient below.
 
 ## Start-up on the whole circuit
 
@@ -518,9 +515,42 @@ edited as described.
   the rows are met at fast (2.5e-6 V and 6.9 mV) with no stop.
   The shifter bench stopped the same way at fast (157 us, at en_buf) and now has the same
   settings; shifter_off then reads 1.674 us at fast and 1.712 us at tt (`signoff sim` of shifter).
-- **Top bench on the schematic.** At tt the top transient stops with "timestep too small" on the
-  schematic with the new core (2.61 ms) and with the earlier core too (3.25 ms), each after a
-  singular-matrix warning at a PSP source node (scratch runs of the top deck). This belongs to F14.
+
+## Top transient (F14)
+
+- **Stop at the reset edge.** On the tree with the repaired start-up (commit de34bc5) every top run
+  stopped at 2.494 ms, the end of RST_N's fall before TM = 01, with "timestep too small" at tt,
+  slow and fast and every supply, so none of the bench's rows had a figure (`signoff sim` of top,
+  runs slow0, tt0 and fast0). This failed the last CI. A copy of the deck with TM = 01 at 400 us
+  stopped the same way at whichever tester edge came first after VDDD. It ran through with Sparse
+  1.3, with the core alone, with the test path on fixed PG and NG, and with a 50 ns step limit,
+  which took 343 s at slow, 3.6 V. Wire loads on the shifters' inner nodes, pivtol=1e-18, rshunt,
+  trap integration and uic did not help.
+- **Cause.** KLU refactors every Newton step on the pivot order of its last full factorization,
+  which ngspice repeats only at the first time point and after an exactly singular pivot. The
+  default pivrel of 1e-3 accepts a pivot a thousandth of its column. At the first 0.2 ns step
+  after 0.2 us steps that stale order gave a Newton step from which the PSP models never came back.
+  The bench now sets pivrel=0.1, KLU's partial-pivoting threshold, which makes the solve stricter.
+  The same cause made F14's stall. At slow, 3.6 V, 1050 of 25962 steps are now under 1 ns, and 228
+  of them fall where EN_BUF and SEL_V rise, against 4668 of 5405 at those two instants before.
+- **Schematic.** With the default pivrel the deck on the schematic at tt still stops at 2.61 ms
+  after a singular-matrix warning at a shifter's source node; with pivrel=0.1 it ends in 66 s. The
+  warning comes from the solution at t = 0, where VDD is 0 and the shifters' inner nets float, and
+  it stops nothing.
+- **Wire loads.** We added estimated wire loads where the test path had none: 1 fF on the
+  shifters' output-stage nets, 2 fF on the buffer's inner nets (5 fF on PB and D2) and 5 fF on each
+  shifter output at the top level. Junction areas were already simulated, because the kit's hv
+  subcircuits compute them from w and ng. shifter_off moved by at most 21 ns and the buffer's
+  margin at tt, 2.5 V by 0.02 deg.
+- **Figures.** Every top run now ends in 70 to 98 s on one core, with about 26500 points and 57000
+  Newton iterations (`signoff sim` of top, runs slow2, tt2 and fast2 of the top-transient branch),
+  and every row is met.
+
+  | corner | VREF (V) | mode shift (mV) | copy ratio | late VDDD (nA) | read error 2.5 / 3.6 V (mV) |
+  |---|---|---|---|---|---|
+  | slow | 0.8818 | -0.449 | 10.33 | 106.2 | 0.219 / 0.265 |
+  | tt | 0.8413 | -0.335 | 10.33 | 130.5 | 0.155 / 0.164 |
+  | fast | 0.7970 | -0.163 | 10.33 | 167.2 | 0.088 / 0.097 |
 
 ## Stability bench and pivot tolerance on the extraction (F12)
 
