@@ -72,11 +72,12 @@ signoff: all
 	signoff run signoff/wavzero_core.toml
 	signoff run signoff/wavzero.toml
 
-# The whole circuit at the typical corner
+# The whole circuit at the typical corner and 3.0 V, nominal devices, one run at a time.
+# The rows' mismatch samples are left to make signoff.
 demo: setup all
-	signoff sim signoff/wavzero.toml top --corner tt
-	signoff sim signoff/wavzero.toml iq --corner tt
-	signoff sim signoff/wavzero.toml testbus --corner tt --at vdd=3.0
+	signoff sim signoff/wavzero.toml testbus --corner tt --at vdd=3.0 --samples 0 -j 1
+	signoff sim signoff/wavzero.toml iq --corner tt --samples 0 -j 1
+	signoff sim signoff/wavzero.toml top --corner tt --at vdd=3.0 --samples 0 -j 1
 
 # OUTSIDE CI
 # Results go in doc/notes.md, failures too. Each target runs on 4 workers.

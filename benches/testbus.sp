@@ -13,105 +13,136 @@ vsub sub! 0 0
 vdd VDD 0 {vdd}
 vddd VDDD 0 {vddd}
 
+* TESTER'S SEQUENCE
+* Two DC sweeps of seq walk the tester's sequence, so that every mode is solved from the settled
+* state before it and not from a guess. Both start with EN_BUF high, the gate open and the pin
+* forced to 1.0 V:
+*   0..1   the tester lets the pin go
+*   1..2   SEL_V rises, TEST follows VREF (buffered-VREF mode at 2)
+*   3..4   EN_BUF falls (normal mode at 4)
+*   4..5   EN_IMIR and SEL_I rise (loop-current mode at 5)
+* No step of a sweep can turn the buffer on or open its gate onto the buffered pin, since the
+* shifter swings its output across VDD within a millivolt of its input. From those steps Newton,
+* gmin and source stepping all failed on some samples at slow and 3.6 V, and the fallback
+* transient then left the core a few tenths of a mV off.
+vseq seq 0 0
+
 * CONTROLS
-ven_buf drv_en_buf 0 0
+bbuf drv_en_buf 0 v = {vddd}*pwl(v(seq), 0,1, 3,1, 4,0, 5,0)
 rden_buf drv_en_buf EN_BUF 1k
-vsel_v drv_sel_v 0 0
+bsel_v drv_sel_v 0 v = {vddd}*pwl(v(seq), 0,0, 1,0, 2,1, 3,0, 5,0)
 rdsel_v drv_sel_v SEL_V 1k
-ven_imir drv_en_imir 0 0
-rden_imir drv_en_imir EN_IMIR 1k
-vsel_i drv_sel_i 0 0
-rdsel_i drv_sel_i SEL_I 1k
+bimir drv_imir 0 v = {vddd}*pwl(v(seq), 0,0, 4,0, 5,1)
+rden_imir drv_imir EN_IMIR 1k
+rdsel_i drv_imir SEL_I 1k
 
 * DUT
 xwz VDD 0 VDDD VREF TEST EN_BUF SEL_V EN_IMIR SEL_I wavzero
 cvref VREF 0 2p
 
 * PAD AND TESTER
-* The tester holds the pad at 1.0 V through 100 ohm, and reads the buffered VREF through 1 Gohm.
+* The tester reads the pin through 1 Gohm and forces it to 1.0 V through 100 ohm, except in
+* buffered mode. The force is let go over twelve decades of conductance while the gate is open,
+* so the pin stays near 1.0 V and then moves only to VREF, far above the step of the pad's
+* diode model at 78 mV.
 xpad 0 VDD 0 VDD PAD TEST sg13g2_IOPadAnalog
 cpad PAD 0 100p
 vtester drv_tester 0 1.0
-rtester drv_tester PAD 100
+rmeter drv_tester PAD 1G
+bforce PAD drv_tester i = 1e-2*(v(PAD) - v(drv_tester))*pow(10, -12*pwl(v(seq), 0,0, 1,1, 2,1, 3,0, 5,0))
 
-* Start every operating point near the conducting, released state of the core, and the buffer
-* near its enabled state: from the off state's guess, Newton fails for some mismatch samples in
-* buffered mode, and the fallback transient then stops where the pad's diode model steps.
-* The stack is left free. Its typical guess misses the slow corner by up to 56 mV (xstack_a),
-* and from it Newton, gmin and source stepping all failed in normal mode on some samples.
-* The precharge's interlock is set to its released state.
-.nodeset v(xwz.xbuf.tail)=1.78 v(xwz.xbuf.tu)=1.78 v(xwz.xbuf.v1)=0.67 v(xwz.xbuf.d2)=0.55
-+ v(xwz.xbuf.pb)={vdd-0.82} v(xwz.xbuf.nb)=0.56 v(xwz.buf)=0.85 v(TEST)=0.85 v(PAD)=0.85
-+ v(xwz.xcore.arm)=0 v(VREF)=0.85 v(xwz.VREFC)=0.85 v(xwz.PG)={vdd-0.75} v(xwz.ng)=0.6
+* Start near the conducting, released state of the core, with the buffer enabled and the pin at
+* the forced 1.0 V. The stack is left free, since its typical guess misses the slow corner by up
+* to 56 mV. Where a step of a sweep fails, ngspice starts it again from these nodesets.
+.nodeset v(xwz.xcore.arm)=0 v(VREF)=0.85 v(xwz.VREFC)=0.85 v(xwz.PG)={vdd-0.75} v(xwz.ng)=0.6
 + v(xwz.xcore.xloop_sr)=0.065 v(xwz.xcore.xpre_tmr)={vdd} v(xwz.xcore.xpre_ef)=0 v(xwz.xcore.hold)={vdd}
-+ v(xwz.xcore.xpre_x)=0 v(xwz.xcore.xpre_es)=0 v(xwz.xcore.xpre_esb)={vdd}
++ v(xwz.xcore.xpre_x)=0 v(xwz.xcore.xpre_es)=0 v(xwz.xcore.xpre_esb)={vdd} v(TEST)=1.0 v(PAD)=1.0
++ v(xwz.xbuf.tail)=1.78 v(xwz.xbuf.tu)=1.78 v(xwz.xbuf.v1)=0.67 v(xwz.xbuf.d2)=0.55
++ v(xwz.xbuf.pb)={vdd-0.82} v(xwz.xbuf.nb)=0.56 v(xwz.buf)=0.85
 
 .control
 set num_threads=1
-option reltol=1e-5 vntol=1e-9
-save v(VREF) v(TEST) v(xwz.VREFC) i(vtester)
-set at_vref = ".v(VREF)"
-set at_vrefc = ".v(xwz.VREFC)"
-set at_test = ".v(TEST)"
-set at_tester = ".i(vtester)"
-let high = @vddd[dc]
-set drive = "$&high"
+* A step of the walk gets 500 Newton iterations before ngspice starts it again from the nodesets.
+option reltol=1e-5 vntol=1e-9 itl2=500
+save v(VREF) v(TEST) v(xwz.VREFC) i(vtester) v(xwz.xcore.arm) v(xwz.xcore.xpre_ef)
 
-* Where the core's operating point still fails, the fallback transient of 10 us would
-* leave the start-up and the precharge timer half way, so it runs 5 ms. Every op starts
-* afresh, and a fallback can end in a core state a few mV from the one that Newton
-* finds, so VREFC is compared between the modes. Reltol 1e-5 with vntol 1 nV gives
-* the figures of 1e-7 to within 0.01 uV.
+* Where a point still fails, the fallback transient of 10 us would leave the start-up and the
+* precharge timer half way, so it runs 5 ms. The checks below reject a walk whose core moved.
 optran 1 1 1 1u 5m 0
 
-* NORMAL MODE
-* The pin is held here as in loop-current mode, so that the pad's leakage at 1.0 V cancels in
-* the difference of the two currents. A floating pin also made this operating point fail at
-* slow and 3.6 V on some mismatch samples.
-op
-set vref_normal = "$curplot$at_vref"
-set vrefc_normal = "$curplot$at_vrefc"
-set i_normal = "$curplot$at_tester"
+* BUFFERED-VREF WALK
+dc vseq 0 2 0.05
+let points = length(v(VREF))
+if points <> 41
+  echo no figures: the buffered-VREF walk ended after $&points of 41 points
+  quit 1
+end
+let vref_buf = v(VREF)[40]
+let test_buf = v(TEST)[40]
+let vrefc_buf = v(xwz.VREFC)[40]
+let vrefc_high = vecmax(v(xwz.VREFC))
+let vrefc_low = vecmin(v(xwz.VREFC))
+* references into this walk's plot, read after the second walk
+set walk = "$curplot"
+set at_vref_buf = ".vref_buf"
+set at_test_buf = ".test_buf"
+set at_vrefc_buf = ".vrefc_buf"
+set at_vrefc_high = ".vrefc_high"
+set at_vrefc_low = ".vrefc_low"
 
-* BUFFERED VREF
-alter ven_buf dc = $drive
-alter vsel_v dc = $drive
-alter rtester 1G
-op
-set vref_buf = "$curplot$at_vref"
-set vrefc_buf = "$curplot$at_vrefc"
-set test_buf = "$curplot$at_test"
-
-* LOOP CURRENT
-alter ven_buf dc = 0
-alter vsel_v dc = 0
-alter ven_imir dc = $drive
-alter vsel_i dc = $drive
-alter rtester 100
-op
-set vref_imir = "$curplot$at_vref"
-set vrefc_imir = "$curplot$at_vrefc"
-set i_imir = "$curplot$at_tester"
+* NORMAL AND LOOP-CURRENT WALK
+dc vseq 3 5 0.05
+let points = length(v(VREF))
+if points <> 41
+  echo no figures: the loop-current walk ended after $&points of 41 points
+  quit 1
+end
+* points of normal and loop-current mode
+let normal = 20
+let imir = 40
+let vref = v(VREF)
+let vrefc = v(xwz.VREFC)
+let tester = i(vtester)
+let arm = v(xwz.xcore.arm)
+let enable = v(xwz.xcore.xpre_ef)
 
 * FIGURES
-let vref_normal = $vref_normal
-let settled = abs(vref_normal - $vrefc_normal)
-let drift_buf = abs($vrefc_buf - $vrefc_normal)
-let drift_imir = abs($vrefc_imir - $vrefc_normal)
+let vref_normal = vref[normal]
+let vrefc_normal = vrefc[normal]
+let settled = abs(vref_normal - vrefc_normal)
+let drift = vecmax(abs(vrefc - vrefc_normal))
+let vref_buf = $walk$at_vref_buf
+let test_buf = $walk$at_test_buf
+let settled_buf = abs(vref_buf - $walk$at_vrefc_buf)
+if settled_buf > settled
+  let settled = settled_buf
+end
+let drift_buf = max(abs($walk$at_vrefc_high - vrefc_normal), abs($walk$at_vrefc_low - vrefc_normal))
+if drift_buf > drift
+  let drift = drift_buf
+end
 * the copy sinks its current from the pin
-let copy_na = 1e9*($i_normal - $i_imir)
-echo normal-mode VREF $&vref_normal V, loop-current copy $&copy_na nA, TM 00 minus TM 10
-echo VREFC moves $&drift_buf V in buffered mode and $&drift_imir V in loop-current mode
+let copy_na = 1e9*(tester[normal] - tester[imir])
+let arm_normal = arm[normal]
+let enable_normal = enable[normal]
+echo normal-mode VREF $&vref_normal V, ARM $&arm_normal V, EF $&enable_normal V
+echo loop-current copy $&copy_na nA, TM 00 minus TM 10
+echo VREFC moves at most $&drift V over the two walks, VREF is at most $&settled V from it
 if vref_normal < 0.75 or vref_normal > 1.35
   echo no figures: VREF is outside the function range in normal mode
   quit 1
 end
-if settled > 2e-3
-  echo no figures: VREF is not settled to VREFC in normal mode
+if arm_normal > 0.1 or enable_normal > 0.1
+  echo no figures: the start-up or the precharge follower is still on in normal mode
   quit 1
 end
-if drift_buf > 1e-4 or drift_imir > 1e-4
-  echo no figures: VREFC differs between the modes, so the core solved to another state
+* A fallback transient leaves VREF charging through the filter, millivolts from VREFC.
+if settled > 1e-4
+  echo no figures: VREF is not settled to VREFC in normal or buffered-VREF mode
+  quit 1
+end
+if drift > 1e-4
+  echo no figures: VREFC moved over the walks, so the core solved to another state
   quit 1
 end
 if copy_na < 20
@@ -119,9 +150,9 @@ if copy_na < 20
   quit 1
 end
 
-let error_mv = 1e3*($test_buf - $vref_buf)
-let shift_buf = 1e3*($vref_buf - vref_normal)
-let shift_imir = 1e3*($vref_imir - vref_normal)
+let error_mv = 1e3*(test_buf - vref_buf)
+let shift_buf = 1e3*(vref_buf - vref_normal)
+let shift_imir = 1e3*(vref[imir] - vref_normal)
 let vref_shift_mv = shift_buf
 if abs(shift_imir) > abs(shift_buf)
   let vref_shift_mv = shift_imir

@@ -115,7 +115,9 @@ Icarus Verilog, Python 3 with numpy, scipy and pytest, the IHP SG13G2 kit under 
 `signoff`, the project's sign-off tool (`signoff help`). Only a run whose last line is SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is on the list in signoff/pending.
 
-The whole circuit at the typical corner (VREF, supply current and the test-bus readings):
+The whole circuit at the typical corner and 3.0 V with nominal devices (the test-bus readings,
+supply current and the top bench's VREF), one simulation at a time. The testbus and iq steps take
+about 2.5 minutes on one core. The rows' mismatch samples run only in `make test`.
 
     make demo
 
