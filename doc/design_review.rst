@@ -285,8 +285,11 @@ is not made yet says so, and its rows stand in ``signoff/pending``. Figures quot
      - Testbus runs at 3.6 V give no figure with or without F12's option; the fallback transient
        stalls or ends in another core state.
      - serious
-     - Not made yet. It follows the start-up repair, whose sense must hold ARM firmly low.
-     - Row testbus_error with all 180 runs measured, listed in ``signoff/pending``.
+     - The bench solves each mode from the settled state before it, by two DC sweeps that walk the
+       tester's sequence from the buffer on and the pin held at 1.0 V, and rejects VREF more than
+       0.1 mV from VREFC. No second DC state of the core was found.
+     - Row testbus_error, every one of its 180 runs measured (``signoff sim`` of testbus). At 3.0 V
+       two of 90 samples still give no figure, listed in ``signoff/pending``.
    * - F14
      - The top transient at slow, 3.6 V spends most of its steps at the two instants where EN_BUF
        and SEL_V rise, and times out.
@@ -304,5 +307,5 @@ is not made yet says so, and its rows stand in ``signoff/pending``. Figures quot
    * - F16
      - ``make demo`` ran the test bus with the row's 30 mismatch samples and failed after 38 minutes.
      - moderate
-     - Not made yet.
+     - The demo runs testbus, iq and top at tt, 3.0 V, nominal only and one run at a time.
      - The wall time of ``make demo`` on a clean clone, to be recorded in the design notes.

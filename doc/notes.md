@@ -552,6 +552,40 @@ edited as described.
   | tt | 0.8413 | -0.335 | 10.33 | 130.5 | 0.155 / 0.164 |
   | fast | 0.7970 | -0.163 | 10.33 | 167.2 | 0.088 / 0.097 |
 
+## Test bus operating points (F13, F16)
+
+- **Cold operating points failed.** At slow and 3.6 V the old bench's buffered-mode operating point
+  failed Newton, gmin stepping and source stepping on samples 7, 10, 14 and 15 of the first 16. The
+  fallback transient started the pin from 0 V and stopped at the pad's secondary diode with every
+  node NaN (`signoff sim` of testbus at slow, 3.6 V, commit de34bc5). In every one of them the
+  normal-mode operating point converged by Newton alone.
+- **A walk of the tester's sequence.** Each mode is now solved from the settled state before it.
+  Two DC sweeps start with the buffer enabled, the gate open and the pin forced to 1.0 V. The first
+  lets the pin go (the force falls over twelve decades of conductance) and raises SEL_V, which is
+  buffered-VREF mode. The second lowers EN_BUF (normal mode) and then raises EN_IMIR and SEL_I. The
+  pin only moves from 1.0 V down to VREF, away from the pad diode's step at 78 mV. No DC step can
+  turn the buffer on or open its gate onto the buffered pin, because the shifter swings its output
+  across VDD within about a millivolt of its input. Turning the buffer on inside a sweep failed on
+  slow, 3.6 V samples 1 and 5, and opening the gate again from buffered mode on samples 8 and 27
+  (scratch runs).
+- **Checks.** The bench rejects VREF more than 0.1 mV from VREFC in normal or buffered mode, where
+  it allowed 2 mV in normal mode alone, and checks that ARM and EF are low in normal mode. Without
+  the tighter check, slow, 3.0 V sample 14 passed with a false VREF shift of -2.007 mV after a
+  fallback transient.
+- **Figures.** Every sample gives a figure at the three corners with 2.5 and 3.6 V (31 runs each
+  with the nominal one), and the row's 3-sigma figure is -2.08 to -2.12 mV. A run takes 3 s at 2.5 V
+  and 12 to 14 s at 3.6 V, and a condition 48 to 217 s on two workers (`signoff sim` of testbus
+  with pivtol=1e-18, testbus branch). Where the old bench gave a figure, the new one agrees within
+  1e-7 mV (slow, 3.6 V, samples 1 to 13).
+- **3.0 V.** fast gives every figure. slow sample 14 and tt sample 16 still fail at the walk's first
+  point, whose Newton, gmin and source stepping fail, and they stay in signoff/pending.
+- **A fallback is not a second core state.** Where a step fell back, the walk kept VREFC 0.46 mV
+  high, PG 0.9 mV low and VREF 1.6 mV under VREFC along the filter, with the MINJ string and the
+  NAND's inner node near 0 V instead of their leakage levels. ARM (4e-8 V), EF (4e-11 V) and HOLD
+  (VDD) were released in every run examined (scratch runs of slow, 3.6 V, sample 7).
+- **Demo.** `make demo` runs testbus, iq and top at tt, 3.0 V, nominal only and one run at a time.
+  Its testbus step took 12 s (error 0.030 mV) and its iq step 130 s (130.64 nA).
+
 ## Stability bench and pivot tolerance on the extraction (F12)
 
 - **The buffer's operating point.** With the bench of commit de34bc5 the buffer's operating point
