@@ -43,14 +43,13 @@ vtester force 0 1.0
 * current and charge at about 78 mV of reverse bias, as in the top bench.
 .ic v(PAD)=0.5 v(TEST)=0.5
 
-* The operating point starts from the stack's nodes as the transient leaves them. From fixed
-* typical values Newton failed for three of ten mismatch samples at slow, 0 C, and the fallback
-* found the zero state. The first guess serves the transient's own start at 0 V.
-.param ns_vref=0.85 ns_pg={vdd-0.75} ns_ng=0.6 ns_a=0.62 ns_b=0.75 ns_s1=0.12 ns_s2=0.22 ns_sr=0.065
-.nodeset v(xwz.xcore.arm)=0 v(VREF)={ns_vref} v(xwz.VREFC)={ns_vref} v(xwz.PG)={ns_pg} v(xwz.ng)={ns_ng}
-+ v(xwz.xcore.xstack_a)={ns_a} v(xwz.xcore.xstack_b)={ns_b} v(xwz.xcore.xstack_s1)={ns_s1}
-+ v(xwz.xcore.xstack_s2)={ns_s2} v(xwz.xcore.xloop_sr)={ns_sr}
-+ v(xwz.xcore.xpre_tmr)={vdd} v(xwz.xcore.xpre_ef)=0 v(xwz.xcore.hold)={vdd}
+* Start the operating point near the conducting, released state of the core, with the stack
+* between its values at 0 and 70 C and the test buffer's inner nodes at their off levels. From a
+* floating guess of the stack Newton failed at 70 C, and from its 70 C values it failed for three
+* of ten mismatch samples at slow, 0 C; the fallback transient then found the zero state.
+.nodeset v(xwz.xcore.arm)=0 v(VREF)=0.85 v(xwz.VREFC)=0.85 v(xwz.PG)={vdd-0.75} v(xwz.ng)=0.6
++ v(xwz.xcore.xstack_a)=0.648 v(xwz.xcore.xstack_b)=0.754 v(xwz.xcore.xstack_s1)=0.113
++ v(xwz.xcore.xstack_s2)=0.211 v(xwz.xcore.xloop_sr)=0.0625 v(xwz.xcore.xpre_tmr)={vdd} v(xwz.xcore.xpre_ef)=0 v(xwz.xcore.hold)={vdd}
 + v(xwz.xcore.xpre_x)=0 v(xwz.xcore.xpre_es)=0 v(xwz.xcore.xpre_esb)={vdd}
 + v(xwz.xbuf.tu)={vdd} v(xwz.xbuf.bu)={vdd} v(xwz.xbuf.pb)={vdd} v(xwz.xbuf.tail)=0 v(xwz.xbuf.v1)=0
 + v(xwz.xbuf.d2)=0 v(xwz.xbuf.ml1s1)=0 v(xwz.xbuf.ml1s2)=0 v(xwz.xbuf.ml2s1)=0 v(xwz.xbuf.ml2s2)=0
@@ -59,8 +58,25 @@ vtester force 0 1.0
 .control
 set num_threads=1
 save v(VREF) i(viddq) v(xwz.xcore.arm) v(xwz.xcore.xpre_ef)
-save v(xwz.VREFC) v(xwz.PG) v(xwz.ng) v(xwz.xcore.xstack_a) v(xwz.xcore.xstack_b)
-save v(xwz.xcore.xstack_s1) v(xwz.xcore.xstack_s2) v(xwz.xcore.xloop_sr)
+
+* FINAL VALUE FROM THE CONDUCTING OPERATING POINT
+op
+let armmax = vecmax(v(xwz.xcore.arm))
+let enmax = vecmax(v(xwz.xcore.xpre_ef))
+if armmax > 0.1
+  echo "startup: start-up kick still on (ARM $&armmax V): not the conducting state"
+  quit 1
+end
+if enmax > 0.1
+  echo "startup: precharge follower still on (EF $&enmax V): not the released state"
+  quit 1
+end
+let vop = v(VREF)
+if vop < 0.5
+  echo "startup: VREF at $&vop V in the operating point: not a settled, conducting state"
+  quit 1
+end
+set vfinal = $&vop
 
 * START-UP FROM 0 V AND BROWN-OUT
 alter vtester dc = 0
@@ -87,79 +103,6 @@ if tlast < 11.19m
   echo "startup: the transient stopped at $&tlast s with a 0.45 us step limit"
   quit 1
 end
-set tranplot = $curplot
-
-* SUPPLY CURRENT DURING THE START
-* Charge drawn from VDD on a 1 us grid, differenced over 10 us, from 50 us after the
-* ramp's end to the end of the start-up window, and from 50 us after the brown-out
-* return to the end of the run. linearize takes its step from the circuit's last analysis,
-* so this comes before the operating point.
-linearize i(viddq)
-let q = integ(i(viddq))
-let nq = length(q)
-let k0 = floor((ramp_s + 50u) / 1u)
-let k1 = floor(4.2m / 1u) - 10
-let kb0 = floor((9.22m + 50u) / 1u)
-let kb1 = floor(11.2m / 1u) - 10
-if kb1 + 10 >= nq
-  echo "startup: current window past the end of the run"
-  quit 1
-end
-let iwin = 0
-let k = k0
-while k <= kb1
-  if k > k1 & k < kb0
-    let k = kb0
-  end
-  let w = (q[k + 10] - q[k]) / 10u
-  if w > iwin
-    let iwin = w
-  end
-  let k = k + 1
-end
-let iwin_ua = iwin * 1e6
-set iwin_ua = $&iwin_ua
-setplot $tranplot
-
-* FINAL VALUE FROM THE CONDUCTING OPERATING POINT
-* The reset restores the tester's hold on the pin for the operating point.
-let nend = length(time) - 1
-let e_vref = v(VREF)[nend]
-let e_pg = v(xwz.PG)[nend]
-let e_ng = v(xwz.ng)[nend]
-let e_a = v(xwz.xcore.xstack_a)[nend]
-let e_b = v(xwz.xcore.xstack_b)[nend]
-let e_s1 = v(xwz.xcore.xstack_s1)[nend]
-let e_s2 = v(xwz.xcore.xstack_s2)[nend]
-let e_sr = v(xwz.xcore.xloop_sr)[nend]
-alterparam ns_vref = $&e_vref
-alterparam ns_pg = $&e_pg
-alterparam ns_ng = $&e_ng
-alterparam ns_a = $&e_a
-alterparam ns_b = $&e_b
-alterparam ns_s1 = $&e_s1
-alterparam ns_s2 = $&e_s2
-alterparam ns_sr = $&e_sr
-reset
-op
-let armmax = vecmax(v(xwz.xcore.arm))
-let enmax = vecmax(v(xwz.xcore.xpre_ef))
-if armmax > 0.1
-  echo "startup: start-up kick still on (ARM $&armmax V): not the conducting state"
-  quit 1
-end
-if enmax > 0.1
-  echo "startup: precharge follower still on (EF $&enmax V): not the released state"
-  quit 1
-end
-let vop = v(VREF)
-if vop < 0.5
-  echo "startup: VREF at $&vop V in the operating point: not a settled, conducting state"
-  quit 1
-end
-set vfinal = $&vop
-setplot $tranplot
-
 let vfinal = $vfinal
 let band = 0.01 * vfinal
 let err = abs(v(VREF) - vfinal)
@@ -213,6 +156,35 @@ echo "brownout_recovery_us = $&recovery"
 echo "vref_overshoot_pct = $&overshoot"
 echo "vref_final_v = $&vfinal"
 
-echo "startup_current_ua = $iwin_ua"
+* SUPPLY CURRENT DURING THE START
+* Charge drawn from VDD on a 1 us grid, differenced over 10 us, from 50 us after the
+* ramp's end to the end of the start-up window, and from 50 us after the brown-out
+* return to the end of the run.
+linearize i(viddq)
+let q = integ(i(viddq))
+let nq = length(q)
+let k0 = floor((ramp_s + 50u) / 1u)
+let k1 = floor(4.2m / 1u) - 10
+let kb0 = floor((9.22m + 50u) / 1u)
+let kb1 = floor(11.2m / 1u) - 10
+if kb1 + 10 >= nq
+  echo "startup: current window past the end of the run"
+  quit 1
+end
+let iwin = 0
+let k = k0
+while k <= kb1
+  if k > k1 & k < kb0
+    let k = kb0
+  end
+  let w = (q[k + 10] - q[k]) / 10u
+  if w > iwin
+    let iwin = w
+  end
+  let k = k + 1
+end
+let iwin_ua = iwin * 1e6
+
+echo "startup_current_ua = $&iwin_ua"
 .endc
 .end
