@@ -248,29 +248,27 @@ is not made yet says so, and its rows stand in ``signoff/pending``. Figures quot
        keep a core alone (tc, line, noise, the core copies of iq and stability) return their PG
        load to VDD.
      - Rows startup, brownout, vref_overshoot_pct and the new project rows startup_samples and
-       startup_current_ua on the whole-circuit bench. On the present start-up they miss: 1467 us at
-       slow, 0 C, 10 us ramp, and four of the twelve runs stop with "timestep too small" (``signoff
-       sim`` of startup on the extraction, design notes). Listed in ``signoff/pending``.
+       startup_current_ua on the whole-circuit bench, met at every corner on the extraction
+       (``signoff sim`` of startup, design notes).
    * - F10
      - The kick is the subthreshold current of MKR and MINJ, set by how far CC lifts ARM, so it spans
        decades between corners and is about a nanoamp at slow, 0 C.
      - serious
      - Made and drawn: twelve series MINJ devices on ARM clamped near two thresholds, MKNG lifting
-       NG, the keep cut by MKSW after the release, CPGa and CPGb removed. On the schematic every
-       condition settled within 176 us and ten samples at slow, 0 C within 201 us (design notes).
-       The extraction runs are not finished.
-     - Rows startup and startup_samples (10 samples at slow, 0 C, 10 us ramp), listed in
-       ``signoff/pending``.
+       NG, the keep cut by MKSW after the release, CPGa and CPGb removed. The sense is three 0.3/5
+       devices, since with 0.3/10 the kick ended only after the loop had overshot (1.10 uA at slow,
+       0 C on the extraction).
+     - Rows startup (105 to 301 us) and startup_samples (270 to 362 us over ten samples at slow,
+       0 C, 10 us ramp), met on the extraction (design notes).
    * - F11
      - The Schmitt trigger's two stacks conduct while TMR rises through its band, microamps for 100
        to 200 us on every start, and the release kicks VREFC through the T-switch's charge.
      - serious
      - Made and drawn: a three-inverter threshold chain with no feedback, every stage and interlock
-       gate fed through its own IP/2 header, and a 1 um T-switch. On the schematic the largest
-       10 us current is 0.71 uA (0.81 uA over ten samples). The extraction runs are not finished.
+       gate fed through its own IP/2 header, and a 1 um T-switch.
      - Project row startup_current_ua (largest VDD current over any 10 us from 50 us after the
-       ramp, at most 1 uA): 8.02 uA at fast, 70 C on the present circuit, listed in
-       ``signoff/pending``.
+       ramp, at most 1 uA): 0.777 uA at slow, 0 C, at most 0.83 uA over the samples, met on the
+       extraction (design notes).
    * - F12
      - The extraction makes each rhigh body a net that only capacitors reach, tied to ground by
        1e15 ohm, under ngspice's default pivot tolerance, so operating points start near-singular.

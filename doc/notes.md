@@ -475,13 +475,28 @@ edited as described.
 - **Operating points of mismatch samples.** On the redrawn core, samples 2, 6 and 10 at slow, 0 C
   gave no figure (`signoff sim` of startup at slow). Newton, gmin and source stepping failed in the
   bench's operating point and the fallback transient found the zero state (VREF 0.4 to 5 mV).
-  Scratch operating points of sample 2 showed the cause. With the fixed nodesets of the stack's
-  nodes (A, B, S1, S2 and the loop's SR) replaced by their values at the nominal operating point,
-  Newton converged in one pass, while exact values for VREF, PG and NG alone did not help, nor did
-  `pivtol=1e-18` or `itl1=5000`. The bench now runs the transient first and starts the operating
-  point from the stack's nodes as the transient leaves them (`alterparam` and `reset`). Sample 2
-  then gives 293 us, and the nominal run's figures are unchanged to the printed digits (300.592 us,
-  0.777 uA, scratch reruns of the run folders with the new deck).
+  Scratch operating points of sample 2 showed the cause. With the nodesets of the stack's nodes
+  (A, B, S1, S2 and the loop's SR) set to their values at the nominal operating point, Newton
+  converged in one pass, while exact values for VREF, PG and NG alone did not help, nor did
+  `pivtol=1e-18` or `itl1=5000`. The old nodesets were near the stack's values at 70 C (A 0.62 V
+  against 0.623 V at 70 C and 0.673 V at 0 C, S1 0.12 V against 0.124 and 0.102 V). A two-pass
+  bench that took the nodesets from the transient's end (`alterparam` and `reset`) cured the
+  samples, but with parameters in its nodesets the transient's solution at 0 V changed and the run
+  at slow, 70 C did not end in 30 minutes, so it was not kept. The nodesets now lie midway between
+  the 0 C and 70 C values, and the operating point of every startup run folder at the three corners
+  (12 conditions and 30 samples) then reaches the conducting state, sample 10 at slow through gmin
+  stepping (scratch operating points of those folders).
+- **Rows on the redrawn core.** `signoff sim` of startup at the three corners on the final tree
+  (runs su4) meets every start-up row. Settling takes 105 to 301 us (slow, 0 C, 10 us ramp the
+  longest), brown-out recovery 146 to 508 us, and VREF peaks at most 8.28% over its final value
+  (fast, 70 C, 1 ms ramp). The largest 10 us current is 0.777 uA at slow, 0 C, 10 us ramp, 0.368 uA
+  at tt and 0.409 uA at fast. The ten samples at slow, 0 C, 10 us ramp settle in 270 to 362 us with
+  at most 0.83 uA (runs su3 and su4), and the ten at tt in 103 to 332 us. The same command at fast
+  also runs ten samples, which the row does not ask for there. Three of them (1 and two others)
+  stopped at 149 to 157 us with "timestep too small" at the pad's secondary diode, and the bench's
+  retry with a shorter step did not run on, so they gave no figure. On the tree before the wire
+  loads and the pivot tolerance all ten gave one (run su2 at fast). This is listed in
+  signoff/pending.
 - **Waveforms.** The tables below are read from the run folders of `signoff sim` of startup on the
   redrawn core (slow, 0 C and fast, 70 C, both with the 10 us ramp), rerun by hand with the
   waveform written. The loop's start is where VREFC first passes half its final value, and the
