@@ -52,10 +52,12 @@ rmeter drv_tester PAD 1G
 bforce PAD drv_tester i = 1e-2*(v(PAD) - v(drv_tester))*pow(10, -12*pwl(v(seq), 0,0, 1,1, 2,1, 3,0, 5,0))
 
 * Start near the conducting, released state of the core, with the buffer enabled and the pin at
-* the forced 1.0 V. The stack is left free, since its typical guess misses the slow corner by up
-* to 56 mV. Where a step of a sweep fails, ngspice starts it again from these nodesets.
+* the forced 1.0 V. The stack starts midway between its values at 0 and 70 C, as in the startup
+* bench. Left free, it cost four fast runs their first point. Where a step of a sweep fails,
+* ngspice starts it again from these nodesets.
 .nodeset v(xwz.xcore.arm)=0 v(VREF)=0.85 v(xwz.VREFC)=0.85 v(xwz.PG)={vdd-0.75} v(xwz.ng)=0.6
-+ v(xwz.xcore.xloop_sr)=0.065 v(xwz.xcore.xpre_tmr)={vdd} v(xwz.xcore.xpre_ef)=0 v(xwz.xcore.hold)={vdd}
++ v(xwz.xcore.xstack_a)=0.648 v(xwz.xcore.xstack_b)=0.754 v(xwz.xcore.xstack_s1)=0.113
++ v(xwz.xcore.xstack_s2)=0.211 v(xwz.xcore.xloop_sr)=0.0625 v(xwz.xcore.xpre_tmr)={vdd} v(xwz.xcore.xpre_ef)=0 v(xwz.xcore.hold)={vdd}
 + v(xwz.xcore.xpre_x)=0 v(xwz.xcore.xpre_es)=0 v(xwz.xcore.xpre_esb)={vdd} v(TEST)=1.0 v(PAD)=1.0
 + v(xwz.xbuf.tail)=1.78 v(xwz.xbuf.tu)=1.78 v(xwz.xbuf.v1)=0.67 v(xwz.xbuf.d2)=0.55
 + v(xwz.xbuf.pb)={vdd-0.82} v(xwz.xbuf.nb)=0.56 v(xwz.buf)=0.85

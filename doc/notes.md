@@ -592,6 +592,13 @@ edited as described.
   and 12 to 14 s at 3.6 V, and a condition 48 to 217 s on two workers (`signoff sim` of testbus
   with pivtol=1e-18, testbus branch). Where the old bench gave a figure, the new one agrees within
   1e-7 mV (slow, 3.6 V, samples 1 to 13).
+- **Fast, 3.6 V on this tree.** With the redrawn start-up and the test path's wire loads, the
+  clean-clone CI run lost four testbus runs at fast (2.5 V sample 10 and 3.6 V samples 2, 3 and 24),
+  whose walk's first point fell back to a transient. With the stack's nodesets midway between
+  their 0 C and 70 C values, as in the startup bench, 2.5 V sample 10 and 3.6 V samples 2 and 24
+  give a figure, but 3.6 V samples 3, 9 and 22 do not (`signoff sim` of testbus at fast, runs tb5):
+  two walks stop at a sweep step with "timestep too small" and one leaves VREF away from VREFC after
+  a fallback. Slow and tt give all 120 figures. The row stays in signoff/pending.
 - **3.0 V.** fast gives every figure. slow sample 14 and tt sample 16 still fail at the walk's first
   point, whose Newton, gmin and source stepping fail, and they stay in signoff/pending.
 - **A fallback is not a second core state.** Where a step fell back, the walk kept VREFC 0.46 mV
