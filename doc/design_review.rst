@@ -286,8 +286,9 @@ is not made yet says so, and its rows stand in ``signoff/pending``. Figures quot
      - The bench solves each mode from the settled state before it, by two DC sweeps that walk the
        tester's sequence from the buffer on and the pin held at 1.0 V, and rejects VREF more than
        0.1 mV from VREFC. No second DC state of the core was found.
-     - Row testbus_error, every one of its 180 runs measured (``signoff sim`` of testbus). At 3.0 V
-       two of 90 samples still give no figure, listed in ``signoff/pending``.
+     - Row testbus_error: 177 of its 180 runs give a figure on this tree, and fast, 3.6 V samples 3,
+       9 and 22 do not (``signoff sim`` of testbus). At 3.0 V two of 90 samples give no figure.
+       Both are listed in ``signoff/pending``.
    * - F14
      - The top transient at slow, 3.6 V spends most of its steps at the two instants where EN_BUF
        and SEL_V rise, and times out.
