@@ -598,7 +598,10 @@ edited as described.
   their 0 C and 70 C values, as in the startup bench, 2.5 V sample 10 and 3.6 V samples 2 and 24
   give a figure, but 3.6 V samples 3, 9 and 22 do not (`signoff sim` of testbus at fast, runs tb5):
   two walks stop at a sweep step with "timestep too small" and one leaves VREF away from VREFC after
-  a fallback. Slow and tt give all 120 figures. The row stays in signoff/pending.
+  a fallback. Slow and tt give all 120 figures. Those runs used the test path's netlists from
+  before its wire loads. In the clean-clone CI run of commit 348bc7b, with the wire loads, fast,
+  3.6 V sample 21 stopped its walk at a pad diode and tt, 2.5 V sample 24 sat in a fallback until
+  the 30-minute time-out, and every other run gave a figure. The row stays in signoff/pending.
 - **3.0 V.** fast gives every figure. slow sample 14 and tt sample 16 still fail at the walk's first
   point, whose Newton, gmin and source stepping fail, and they stay in signoff/pending.
 - **A fallback is not a second core state.** Where a step fell back, the walk kept VREFC 0.46 mV
@@ -678,6 +681,17 @@ edited as described.
   early, which shorts SR to VSS; LVS catches it.
 
 ## Run time
+
+The clean-clone run of commit 348bc7b (empty HOME, 8 cores, nothing else running after its first
+minutes) took 1906 s (31 min 46 s) and exited 0. pytest passed (56), `signoff run
+signoff/wavzero_core.toml` ended SIGNOFF PASS, and `signoff run signoff/wavzero.toml` ended SIGNOFF
+OPEN with 23 of 28 spec items passed in 1872 s and the fault check passed in 14 s. The longest bench
+was testbus, whose tt, 2.5 V sample 24 ran to the 30-minute time-out. Without it the spec check
+would end in about 10 minutes: the run of commit 89c121d, which failed on four testbus runs, took
+683 s in all. By the spread of their run folders, startup took 534 s (22 runs), testbus 371 s for
+its other runs, top 337 s (9 runs, each under 100 s) and iq 276 s. Every start-up row was met there
+(settling 105 to 301 us, brown-out 146 to 508 us, peak 8.28%, at most 0.777 uA at the corners and
+0.828 uA over the samples). `make demo` has not been timed on a clean clone.
 
 The earlier tree, with the core still a schematic, took 3 min 32 s on a clean clone with an empty HOME.
 The clean-clone run of the drawn core (commit "Planted circuit fault: the test buffer's Miller capacitor
