@@ -434,7 +434,7 @@ edited as described.
 - **Kick (F10).** MINJ is twelve 0.3/10 devices in series with their gates on ARM, which two
   diode-connected 0.3/10 devices clamp near two thresholds, so the kick is tens of nA at every
   corner. MKNG lifts NG from ARM so that the stack's tails conduct at once. CPGa and CPGb are gone.
-  The sense is three 0.3/10 sink devices against two 0.3/10 keep devices, and MKSW cuts the keep
+  The sense is three sink devices (0.3/10 at first, now 0.3/5, below) against two 0.3/10 keep devices, and MKSW cuts the keep
   once the follower has stopped, so ARM is then held low by the sink alone.
 - **Timer and enables (F11).** The Schmitt trigger is replaced by three inverters with no feedback,
   and each of them and each gate of the interlock is fed through its own 0.5/10 header from PG, so
@@ -442,7 +442,7 @@ edited as described.
   while ARM is high) VREFC had to charge the filter alone and start-up took 568 to 1160 us (scratch
   runs a1), so it was not kept. A weaker kick (16 to 28 MINJ devices) raised the current in the
   window to 1.06 to 1.26 uA, because the loop then overshoots later (scratch runs n16 to n28).
-- **Schematic figures of the drawn design** (scratch runs k3b, the whole-circuit bench on the
+- **Schematic figures of the first drawn design, with the 0.3/10 sink** (scratch runs k3b, the whole-circuit bench on the
   schematic, all twelve conditions): settling 0 to 176 us, brown-out recovery 106 to 509 us, VREF
   peak 1.32 to 7.42% over its final value, and at most 0.71 uA over any 10 us (slow, 0 C, 10 us
   ramp). The ten mismatch samples at slow, 0 C, 10 us ramp (seeds 1 to 10) settle in 150 to 201 us
