@@ -492,9 +492,10 @@ edited as described.
   (fast, 70 C, 1 ms ramp). The largest 10 us current is 0.777 uA at slow, 0 C, 10 us ramp, 0.368 uA
   at tt and 0.409 uA at fast. The ten samples at slow, 0 C, 10 us ramp settle in 270 to 362 us with
   at most 0.83 uA (runs su3 and su4), and the ten at tt in 103 to 332 us. The same command at fast
-  also runs ten samples, which the row does not ask for there. Three of them (1 and two others)
-  stopped at 149 to 157 us with "timestep too small" at the pad's secondary diode, and the bench's
-  retry with a shorter step did not run on, so they gave no figure. On the tree before the wire
+  also runs ten samples, which the row does not ask for there. In three of them (1 and two others)
+  the first transient stopped at 149 to 157 us with "timestep too small" at the pad's secondary
+  diode. The bench's rerun with a 0.7 us limit ended and printed every figure (sample 1 settles in
+  265.6 us), but signoff gives such a run no value, since its log holds the first stop. On the tree before the wire
   loads and the pivot tolerance all ten gave one (run su2 at fast). This is listed in
   signoff/pending.
 - **Waveforms.** The tables below are read from the run folders of `signoff sim` of startup on the
