@@ -33,44 +33,46 @@ T-switch between the follower and VREF opens before the follower is turned off.
 ## Results
 
 The core is drawn, so every row below simulates its capacitance-only extraction together with the test
-path's schematics ("extracted"). Figures come from the clean-clone CI run of commit 91b1bc1
-(`signoff run signoff/wavzero.toml`, which ended SIGNOFF OPEN, design notes), except the start-up
-rows, which come from `signoff sim` of the startup bench on this tree. That bench now runs the whole
-circuit in normal mode with the kit's pad (design review F9). Corners: tt (3.0 V,
-27 C), slow (ss, 1.8 V, 0 C, high R and C) and fast (ff, 3.6 V, 70 C, low R and C). Rows marked
-"project row" are the project's own.
+path's schematics ("extracted"). Every figure comes from the clean-clone CI run of commit 89bf0c9
+(`.ci/run` with an empty HOME on 8 cores, exit 0 after 1938 s), whose circuits and benches are those
+of this tree: `signoff run signoff/wavzero_core.toml` ended SIGNOFF PASS and `signoff run
+signoff/wavzero.toml` ended SIGNOFF OPEN with 23 of 28 items passed and every failure on
+signoff/pending. The test-bus statistics of a condition with a missing sample were taken with
+scripts/sample_stats.py from that run's logs. The startup bench runs the whole circuit in normal
+mode with the kit's pad (design review F9). Corners: tt (3.0 V, 27 C), slow (ss, 1.8 V, 0 C, high R
+and C) and fast (ff, 3.6 V, 70 C, low R and C). Rows marked "project row" are the project's own.
 
 | row | limit | worst figure | where | status |
 |---|---|---|---|---|
-| temperature coefficient, 0 to 70 C at 2.5 V | at most 150 ppm/C | 47.0 ppm/C | fast | met (extracted, CI) |
-| temperature coefficient at typical (stretch) | at most 60 ppm/C | 40.2 ppm/C | tt | met (extracted, CI) |
-| core alone, temperature coefficient | at most 150 ppm/C | 47.0 ppm/C | fast | met (extracted, wavzero_core configuration, CI) |
-| line sensitivity, 1.8 to 3.6 V at 27 C | at most 3000 ppm/V | 2159 ppm/V | fast | met (extracted, CI) |
-| output noise, 1 kHz to 10 MHz | at most 150 uV rms | 62.2 uV rms | fast | met (extracted, CI) |
-| start-up to 1%, 10 us and 1 ms ramps, 0 and 70 C, whole circuit | at most 1000 us | 1467 us | slow, 10 us, 0 C | unmet, and 4 of 12 runs give no figure (extracted, signoff sim), listed in signoff/pending |
-| start-up over 10 mismatch samples, slow, 0 C, 10 us (project row) | at most 1000 us | 1865 us | slow | unmet, and 4 samples give no figure (extracted, signoff sim), listed in signoff/pending |
-| brown-out recovery (project row) | at most 1000 us | 480 us | tt, 70 C | met where measured, 4 of 12 runs give no figure (extracted, signoff sim), listed in signoff/pending |
-| VREF overshoot after the ramp and after the brown-out return (project row) | at most 10% | 8.02% | fast, 70 C | met where measured, 4 of 12 runs give no figure (extracted, signoff sim), listed in signoff/pending |
-| VDD current over any 10 us during the start (project row) | at most 1 uA | 8.02 uA | fast, 70 C | unmet (extracted, signoff sim), listed in signoff/pending |
-| test-bus error, mean and 3 sigma of 30 samples | within 5 mV | | | unmet: 19 of 180 runs give no figure (extracted, CI), listed in signoff/pending |
-| VREF shift on entering a test mode | within 1 mV | -0.0002 mV | fast, 2.5 V | met (extracted, CI) |
-| supply current, normal mode, 3.0 V, 27 C | at most 200 nA | 132.2 nA | tt | met (extracted, CI) |
-| shifter outputs off after VDDD falls (project row) | at most 5 us | 1.71 us | tt | met (extracted, CI) |
-| shifter outputs once VDD passes 1.0 V at power-up (project row) | at most 0.1 V | 14.0 mV | fast | met (extracted, CI) |
-| shifter outputs in normal mode (project row) | at most 0.1 V | 2.5 uV | fast | met (extracted, CI) |
-| VREF minus extracted VTH0 (stretch) | within 15 mV | -10.4 mV | slow | met (extracted, CI) |
-| whole circuit, VREF | 0.75 to 1.35 V | 0.797 V (0.841 V at tt, 0.882 V at slow) | fast | met (extracted, CI) |
-| loop-current copy over IP (project row) | 9 to 11 | 10.33 | every corner | met (extracted, CI) |
-| VDD current with VDDD ramped late (project row) | at most 200 nA | 169.1 nA | fast | met (extracted, CI) |
-| VREF shift over each test mode's wait (project row) | within 1 mV | 0.76 mV | slow | met (extracted, CI) |
-| TEST in buffered mode minus normal-mode VREF (project row) | within 5 mV | 0.29 mV | slow, 2.5 V | met in 5 of 6 runs; slow 3.6 V did not end in 8 minutes (extracted, CI), listed in signoff/pending |
-| test buffer phase margin, pad through the mux and unloaded | at least 45 deg | 66.6 deg | fast, 2.5 V | met in 3 of 6 runs; no operating point at slow and at fast 3.6 V (extracted, CI), listed in signoff/pending |
-| precharge follower phase margin | at least 45 deg | 89.5 deg | fast | met (extracted, CI) |
-| controller bench failures and unknowns after reset | 0 | 0 and 0 | RTL | met (CI) |
-| Verilog-A model agreement | at most 2 mV | | | not built |
-| controller through the stock OpenROAD flow | no violations, no negative slack | | | not built |
+| temperature coefficient, 0 to 70 C at 2.5 V | at most 150 ppm/C | 47.1 ppm/C | fast | met (extracted) |
+| temperature coefficient at typical (stretch) | at most 60 ppm/C | 40.2 ppm/C | tt | met (extracted) |
+| core alone, temperature coefficient | at most 150 ppm/C | 47.1 ppm/C | fast | met (extracted, wavzero_core configuration) |
+| line sensitivity, 1.8 to 3.6 V at 27 C | at most 3000 ppm/V | 2137 ppm/V | fast | met (extracted) |
+| output noise, 1 kHz to 10 MHz | at most 150 uV rms | 66.1 uV rms | fast | met (extracted) |
+| start-up to 1%, 10 us and 1 ms ramps, 0 and 70 C, whole circuit | at most 1000 us | 300.6 us (12 runs, 105.2 to 300.6 us) | slow, 10 us, 0 C | met (extracted) |
+| start-up over 10 mismatch samples, slow, 0 C, 10 us (project row) | at most 1000 us | 361.6 us (10 samples, 269.9 to 361.6 us) | slow, sample 5 | met (extracted) |
+| brown-out recovery (project row) | at most 1000 us | 507.9 us (12 runs, 146.2 to 507.9 us) | tt, 1 ms, 0 C | met (extracted) |
+| VREF overshoot after the ramp and after the brown-out return (project row) | at most 10% | 8.28% | fast, 10 us, 70 C | met (extracted) |
+| VDD current over any 10 us during the start (project row) | at most 1 uA | 0.777 uA (0.828 uA over the 10 slow samples) | slow, 10 us, 0 C | met (extracted) |
+| test-bus error, mean and 3 sigma of 30 samples | within 5 mV | -2.12 mV over the four conditions with every sample; -2.13 mV over the 29 samples with a figure | slow, 2.5 V; tt, 2.5 V | unmet: 178 of 180 runs give a figure, and the row is met where they do (extracted). Fast 3.6 V sample 21 stops its walk with "timestep too small" at a pad diode, and tt 2.5 V sample 24 sits in a fallback until the 30-minute time-out. Listed in signoff/pending: which samples fail moves with small changes and the cause is not found |
+| VREF shift on entering a test mode | within 1 mV | -0.00002 mV | slow, 3.6 V | met (extracted) |
+| supply current, normal mode, 3.0 V, 27 C | at most 200 nA | 130.6 nA | tt | met (extracted) |
+| shifter outputs off after VDDD falls (project row) | at most 5 us | 1.73 us | tt | met (extracted) |
+| shifter outputs once VDD passes 1.0 V at power-up (project row) | at most 0.1 V | 6.8 mV | fast | met (extracted) |
+| shifter outputs in normal mode (project row) | at most 0.1 V | 2.5 uV | fast | met (extracted) |
+| VREF minus extracted VTH0 (stretch) | within 15 mV | -10.4 mV | slow | met (extracted) |
+| whole circuit, VREF | 0.75 to 1.35 V | 0.797 V (0.841 V at tt, 0.882 V at slow) | fast | met (extracted) |
+| loop-current copy over IP (project row) | 9 to 11 | 10.33 (10.326 to 10.335 over the corners) | tt | met (extracted) |
+| VDD current with VDDD ramped late (project row) | at most 200 nA | 167.1 nA | fast | met (extracted) |
+| VREF shift over each test mode's wait (project row) | within 1 mV | -0.45 mV | slow | met (extracted) |
+| TEST in buffered mode minus normal-mode VREF (project row) | within 5 mV | 0.26 mV | slow, 3.6 V | met in all 6 runs (extracted) |
+| test buffer phase margin, pad through the mux and unloaded | at least 45 deg | 65.5 deg | fast, 3.6 V | met in all 6 runs (extracted) |
+| precharge follower phase margin | at least 45 deg | 89.8 deg | fast | met (extracted) |
+| controller bench failures and unknowns after reset | 0 | 0 and 0 | RTL | met |
+| Verilog-A model agreement | at most 2 mV | | | not built, listed in signoff/pending: the Verilog-A model through OpenVAF is not written yet, so the model bench does not exist |
+| controller through the stock OpenROAD flow | no violations, no negative slack | | | not built, listed in signoff/pending: the controller has not been through the stock OpenROAD flow yet, so the flow bench does not exist |
 
-The iq bench runs a copy of the core on its own supply, which draws 132.2 nA at tt. The top bench powers the circuit up, ramps VDDD late with RST_N high, then takes it through
+The iq bench runs a copy of the core on its own supply, which draws 130.6 nA at tt. The top bench powers the circuit up, ramps VDDD late with RST_N high, then takes it through
 TM = 01, 10 and back to 00 under the controller. The tester waits 37500 cycles of its 50 MHz clock
 (750 us) in each mode before it reads.
 
