@@ -37,8 +37,10 @@ path's schematics ("extracted"). Every figure comes from the clean-clone CI run 
 (`.ci/run` with an empty HOME on 8 cores, exit 0 after 1938 s), whose circuits and benches are those
 of this tree: `signoff run signoff/wavzero_core.toml` ended SIGNOFF PASS and `signoff run
 signoff/wavzero.toml` ended SIGNOFF OPEN with 23 of 28 items passed and every failure on
-signoff/pending. The test-bus statistics of a condition with a missing sample were taken with
-scripts/sample_stats.py from that run's logs. The startup bench runs the whole circuit in normal
+signoff/pending. signoff gives the test-bus row no figure while a run is missing, so its statistics
+were computed from that run's logs: with scripts/sample_stats.py for the four conditions where every
+sample gave a figure, and with the same formula (mean, and sigma with n - 1) over the 29 samples of
+the other two, which that script refuses. The startup bench runs the whole circuit in normal
 mode with the kit's pad (design review F9). Corners: tt (3.0 V, 27 C), slow (ss, 1.8 V, 0 C, high R
 and C) and fast (ff, 3.6 V, 70 C, low R and C). Rows marked "project row" are the project's own.
 
